@@ -1,0 +1,89 @@
+// rf_logic: Theta-port control logic.
+//   Write flops:   WE, WA, WD registered at CLK rise (kit dfxtp, mapped by synthesis).
+//   Read latches:  RE, RA transparent while LG = !CLK & !CLK_D, so a new read address or enable,
+//                  changed just after CLK rise, reaches the read decoder and RLE only after the
+//                  read word line and the RD latch have closed (the plan, section Interface and cycle).
+//   Phase generator:
+//     PRE_B = CLK | CLK_D               precharge off at CLK rise, on t_d after CLK fall
+//     REN   = CLK & RE_L                read word-line enable, one gate after the clock buffer
+//     RLE   = CLK & RE_L                RD latch enable, its own gate (it drives 16 latch enables)
+//     WEN   = WE_Q & LG & CLK_W         write word-line pulse, t_w wide, starts t_d after CLK fall
+//     WEND  = WE_Q & LG & CLK_E         bitline-driver enable, outlasts WEN by t_e (DR2)
+//   CLK_D, CLK_W, CLK_E are CLK delayed by t_d, t_d + t_w, t_d + t_w + t_e through kit delay cells.
+// Every cell whose structure sets a window is instantiated by hand and kept; synthesis maps the
+// flops and latches. Delays quoted are ngspice at tt, 1.8 V, 27 C (tests/cases/logic/logic_tt.sp).
+module rf_logic (
+  input  logic        CLK,
+  input  logic        WE,
+  input  logic [3:0]  WA,
+  input  logic [15:0] WD,
+  input  logic        RE,
+  input  logic [3:0]  RA,
+  output logic [3:0]  WAQ,
+  output logic [15:0] WDQ,
+  output logic        WEN,
+  output logic        WEND,
+  output logic [3:0]  RAQ,
+  output logic        REN,
+  output logic        RLE,
+  output logic        PRE_B
+);
+
+  logic clk_b;    // buffered clock for the phase gates (REN, RLE, PRE_B, LG) and the delay chain
+  logic clk_f;    // flop clock, its own buffer so the flops' load stays off the REN path
+  logic clk_d;    // CLK delayed by t_d (about 0.6 ns)
+  logic clk_w;    // CLK_D delayed by t_w (write word-line pulse, about 0.8 ns)
+  logic clk_e;    // CLK_W delayed by t_e (driver hold after WEN, about 0.4 ns)
+  logic dly_d1, dly_w1, dly_w2, dly_e1;  // delay-chain midpoints
+  logic pre_n;    // !(CLK | CLK_D), drives the PRE_B inverter
+  logic lg;       // read-latch gate and write window: !CLK & !CLK_D
+  logic re_l;     // latched read enable
+  logic we_q;     // registered write enable
+
+  // Clock input buffer: drives about 10 fF (four gate inputs and the delay chain), sharp edge for REN.
+  (* keep *) sky130_fd_sc_hd__clkbuf_4 u_ckb (.A(CLK), .X(clk_b));
+  // Flop clock: 21 dfxtp clock pins, about 40 fF with wire.
+  (* keep *) sky130_fd_sc_hd__clkbuf_4 u_ckf (.A(CLK), .X(clk_f));
+
+  // t_d: must exceed the read word line's closing (REN fall through the decoder, about 0.3 ns).
+  // Delay cells are clkdlybuf4s*: the kit's dlygate4sd3_1 holds a pfet_01v8_hvt (W 0.42, L 0.5)
+  // whose ss model bin fails ngspice's parameter check at -40 C, so it cannot be simulated there.
+  (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_dd0 (.A(clk_b),  .X(dly_d1));
+  (* keep *) sky130_fd_sc_hd__clkdlybuf4s25_1 u_dd1 (.A(dly_d1), .X(clk_d));
+  // t_w: write word-line pulse width.
+  (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_dw0 (.A(clk_d),  .X(dly_w1));
+  (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_dw1 (.A(dly_w1), .X(dly_w2));
+  (* keep *) sky130_fd_sc_hd__clkdlybuf4s25_1 u_dw2 (.A(dly_w2), .X(clk_w));
+  // t_e: the drivers hold the bitlines until the write word line is below 10 % (DR2).
+  (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_de0 (.A(clk_w),  .X(dly_e1));
+  (* keep *) sky130_fd_sc_hd__clkdlybuf4s25_1 u_de1 (.A(dly_e1), .X(clk_e));
+
+  // Read phase: one gate after the clock buffer.
+  (* keep *) sky130_fd_sc_hd__and2_2 u_ren (.A(clk_b), .B(re_l), .X(REN));    // 20 fF: rf_dec EN
+  (* keep *) sky130_fd_sc_hd__and2_4 u_rle (.A(clk_b), .B(re_l), .X(RLE));    // 16 latch enables, ~80 fF
+  // PRE_B must reach 90 % before the read word line leaves 10 %, though it drives 100 fF and REN
+  // only 20 fF: it skips the clock buffer (NOR on the CLK pin) and ends in a strong inverter.
+  (* keep *) sky130_fd_sc_hd__nor2_4    u_pre (.A(CLK), .B(clk_d), .Y(pre_n));
+  (* keep *) sky130_fd_sc_hd__clkinv_8  u_prd (.A(pre_n), .Y(PRE_B));         // 16 precharge gates, ~100 fF
+
+  // Low phase after CLK_D has fallen: read latches open, write window.
+  (* keep *) sky130_fd_sc_hd__nor2_2 u_lg  (.A(clk_b), .B(clk_d), .Y(lg));     // 5 latch gates, 2 AND3
+  (* keep *) sky130_fd_sc_hd__and3_2 u_wen  (.A(we_q), .B(lg), .C(clk_w), .X(WEN));   // 20 fF: rf_dec EN
+  (* keep *) sky130_fd_sc_hd__and3_4 u_wend (.A(we_q), .B(lg), .C(clk_e), .X(WEND));  // 16 rf_wdrv, ~60 fF
+
+  // Read address and enable latches (kit dlxtp via synthesis).
+  always_latch begin
+    if (lg) begin
+      RAQ  = RA;
+      re_l = RE;
+    end
+  end
+
+  // Write enable, address and word flops (kit dfxtp via synthesis).
+  always_ff @(posedge clk_f) begin
+    we_q <= WE;
+    WAQ  <= WA;
+    WDQ  <= WD;
+  end
+
+endmodule

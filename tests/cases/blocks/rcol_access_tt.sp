@@ -1,0 +1,6 @@
+* rf_rcol read access at tt, 1.8 V, 27 C, with 0.15 V supply and ground bounce (1.32 V across the rails at ss).
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.param vd=1.8 b=0.15
+.include rcol_access.inc
+.end

@@ -1,0 +1,10 @@
+* Pin order of five sky130_fd_sc_hd subcircuits, as in the kit's SPICE file (bodies left out).
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+.ends
+.subckt sky130_fd_sc_hd__and2_1 A B VGND VNB
++ VPB VPWR X
+.ends
+.subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q
+.ends
+.subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO
+.ends
