@@ -31,12 +31,16 @@ REBUILT := build/rebuilt
 .PHONY: sim mc layout pex-pattern model netlists rebuilt test pytest signoff install
 
 sim:
-	signoff sim $(CONFIG) pattern --corner $(CORNER) --at vdd=$(VDD),temp=$(TEMP),tck_ns=$(TCK)
+	signoff sim $(CONFIG) pattern --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --at tck_ns=$(TCK)
 
-# Hold SNM and write trip at 1.62 V (the specification's supply for both rows) unless VDD is given.
+# Hold SNM and write trip under mismatch, by default where the specification's rows hold them: every corner,
+# -40 and 85 C, 1.62 V. CORNER, VDD and TEMP given on the command line (comma lists allowed) narrow it.
+MC_CORNER := $(if $(filter command line,$(origin CORNER)),$(CORNER),tt,ss,ff,sf,fs)
+MC_VDD := $(if $(filter command line,$(origin VDD)),$(VDD),1.62)
+MC_TEMP := $(if $(filter command line,$(origin TEMP)),$(TEMP),-40,85)
 mc:
 	@[ "$(BLOCK)" = cell ] || { echo "make mc: BLOCK=$(BLOCK) has no mismatch bench; only BLOCK=cell" >&2; exit 2; }
-	$(PYTHON) scripts/mc.py $(CONFIG) $(CORNER) $(if $(filter command line,$(origin VDD)),$(VDD),1.62) $(TEMP) $(SEEDS)
+	$(PYTHON) scripts/mc.py $(CONFIG) $(MC_CORNER) $(MC_VDD) $(MC_TEMP) $(SEEDS) --jobs 2
 
 layout:
 	@echo "make layout: the drawn core (rf_core in Magic Tcl, DRC, LVS, extraction) is not built yet; see signoff/pending" >&2; exit 1

@@ -1,7 +1,8 @@
 * pattern: the whole Theta-port macro writes and reads the specification's pattern, with supply and ground bounce
-* The pattern (measure/pattern_def.py): all 16 address-unique words written, then each row read while a row
-* already read is rewritten with its own inverse, an RE-low cycle after an all-ones read (DR3), the inverses read
-* while rows already read are rewritten (DR5), and a read of a row written in the same cycle.
+* The pattern (measure/pattern_def.py): all 16 address-unique words written; each row read while the row read
+* last is written with its own inverse; an RE-low cycle after the all-ones read (DR3); a read and
+* a write of the same row in one cycle; each inverse read while the row read last is written back
+* with its word (DR5).
 * Bounce (the plan, section Margin...budgets): VDD falls and VSS rises by 150 mV over 1 ns from each CLK rise,
 * stay so to CLK fall and return over 1 ns after it; the input buffers sit on the same bounced rails.
 * Prints (measure/pattern.py, which reads pattern.raw): bit_errors, bits_checked, access_ns, each access step's
@@ -50,7 +51,7 @@ Crd15 rd15 vss_b 20f
 + v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15)
 + v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7)
 + v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
-+ v(xdut.waq0) v(xdut.waq1) v(xdut.waq2) v(xdut.waq3) v(xdut.raq0) v(xdut.raq1) v(xdut.raq2) v(xdut.raq3)
++ v(xdut.xlogic.re_l) v(xdut.xlogic.clk_b) v(xdut.waq0) v(xdut.waq1) v(xdut.waq2) v(xdut.waq3) v(xdut.raq0) v(xdut.raq1) v(xdut.raq2) v(xdut.raq3)
 + v(xdut.wdq0) v(xdut.wdq1) v(xdut.wdq2) v(xdut.wdq3) v(xdut.wdq4) v(xdut.wdq5) v(xdut.wdq6) v(xdut.wdq7)
 + v(xdut.wdq8) v(xdut.wdq9) v(xdut.wdq10) v(xdut.wdq11) v(xdut.wdq12) v(xdut.wdq13) v(xdut.wdq14) v(xdut.wdq15)
 + v(xdut.xcore.rbl0) v(xdut.xcore.rbl1) v(xdut.xcore.rbl2) v(xdut.xcore.rbl3) v(xdut.xcore.rbl4)
@@ -60,7 +61,7 @@ Crd15 rd15 vss_b 20f
 + v(xdut.xcore.xrc4.so) v(xdut.xcore.xrc5.so) v(xdut.xcore.xrc6.so) v(xdut.xcore.xrc7.so) v(xdut.xcore.xrc8.so)
 + v(xdut.xcore.xrc9.so) v(xdut.xcore.xrc10.so) v(xdut.xcore.xrc11.so) v(xdut.xcore.xrc12.so)
 + v(xdut.xcore.xrc13.so) v(xdut.xcore.xrc14.so) v(xdut.xcore.xrc15.so)
-.tran 20p {(51.5)*tck}
+.tran 0.2n {t_stop}
 
 .control
 run

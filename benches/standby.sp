@@ -1,8 +1,12 @@
 * standby: supply current of the whole macro, logic included, with the clock stopped low and the bitlines precharged
-* Edge 0 writes row 0 with 0x5555 and edge 1 reads it; then CLK stays low, every input low. The macro has
-* its own supply source (Vvdd), apart from the kit buffers that drive its pins (Vpins), and the current
-* is averaged over the last 20 ns of a 100 ns stop, after the self-timed write and the precharge are done.
-* No bounce: nothing is evaluated in standby. Prints idd_ua.
+* Defined start (a failed operating point would silently become a transient one and leave cells metastable):
+* every cell holds 1 (.ic on each cell's Q and QB) but row 0, which holds 0. Edge 0 writes row 0 with 0xFFFF and reads
+* it (RE, RA = 0: the read row and every latch and flop of the logic pass through a defined state); then CLK stays
+* low and every input low. The array ends holding all ones, the data that leaks most: each cell's read stack has its
+* RD transistor on and only RA off against the precharged RBL (a cell at 0 puts two off transistors in series).
+* The macro has its own supply (Vvdd), apart from the kit buffers that drive its pins (Vpins). The current is
+* averaged over the last 40 ns of a 90 ns stop, after the self-timed write and the precharge are done.
+* No bounce: nothing is evaluated in standby. Prints idd_ua; the run fails (quit 1) unless all 256 cells hold 1.
 .param tck_ns=10
 .param tck={tck_ns*1e-9}
 .include ../cells/theta_port.spice
@@ -10,22 +14,17 @@
 Vvdd vdd_m 0 {vdd}
 Vpins vdd_p 0 {vdd}
 
-* Two edges, at tck/2 and 3*tck/2; then CLK low.
-Vclk clk_i 0 PWL(0 0 {0.5*tck} 0 {0.5*tck+0.1e-9} {vdd} {tck} {vdd} {tck+0.1e-9} 0
-+ {1.5*tck} 0 {1.5*tck+0.1e-9} {vdd} {2*tck} {vdd} {2*tck+0.1e-9} 0)
-* Cycle 0: WE, WA = 0, WD = 0x5555; cycle 1: RE, RA = 0; after it every input low.
+* One edge, at tck/2; CLK falls at tck and stays low.
+Vclk clk_i 0 PWL(0 0 {0.5*tck} 0 {0.5*tck+0.1e-9} {vdd} {tck} {vdd} {tck+0.1e-9} 0)
+* Edge 0: WE, WD = 0xFFFF, RE, every address 0; after it every input low.
 Vwe we_i 0 PWL(0 {vdd} {0.5*tck+0.5e-9} {vdd} {0.5*tck+0.6e-9} 0)
-Vwd wd_i 0 PWL(0 {vdd} {0.5*tck+0.5e-9} {vdd} {0.5*tck+0.6e-9} 0)
-Vre re_i 0 PWL(0 0 {0.5*tck+0.5e-9} 0 {0.5*tck+0.6e-9} {vdd} {1.5*tck+0.5e-9} {vdd} {1.5*tck+0.6e-9} 0)
 Xbuf_clk clk_i 0 0 vdd_p vdd_p clk sky130_fd_sc_hd__clkbuf_4
-Xbuf_we we_i 0 0 vdd_p vdd_p we sky130_fd_sc_hd__buf_2
-Xbuf_wd wd_i 0 0 vdd_p vdd_p wd sky130_fd_sc_hd__buf_4
-Xbuf_re re_i 0 0 vdd_p vdd_p re sky130_fd_sc_hd__buf_2
+Xbuf_we we_i 0 0 vdd_p vdd_p we sky130_fd_sc_hd__buf_4
 Xtie 0 0 vdd_p vdd_p tie_hi tie_lo sky130_fd_sc_hd__conb_1
 
-* WD0, WD2, ... follow wd; the odd bits and every address pin are low.
-Xdut clk we tie_lo tie_lo tie_lo tie_lo wd tie_lo wd tie_lo wd tie_lo wd tie_lo wd tie_lo wd tie_lo wd tie_lo wd tie_lo
-+ re tie_lo tie_lo tie_lo tie_lo rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15 vdd_m 0 theta_port
+* WE, WD and RE share one buffered input (high for edge 0 only); the address pins are low.
+Xdut clk we tie_lo tie_lo tie_lo tie_lo we we we we we we we we we we we we we we we we
++ we tie_lo tie_lo tie_lo tie_lo rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15 vdd_m 0 theta_port
 Crd0 rd0 0 20f
 Crd1 rd1 0 20f
 Crd2 rd2 0 20f
@@ -43,7 +42,108 @@ Crd13 rd13 0 20f
 Crd14 rd14 0 20f
 Crd15 rd15 0 20f
 
-.tran 50p 100n
-.meas tran iavg avg i(Vvdd) from=80n to=100n
-.meas tran idd_ua param='-iavg*1e6'
+* Defined start: .ic on each cell's Q and QB, with uic (no operating point): the cells start in their states,
+* every other node at 0 V, and the logic powers up before edge 0, whose CLK rise and the low phase before it
+* set every flop and latch (an operating point holding 256 nodes takes ngspice about 1 s an iteration here).
+* Row 0 holds 0, every other row 1.
+.ic v(xdut.xcore.xc0_0.q)=0 v(xdut.xcore.xc0_0.qb)={vdd} v(xdut.xcore.xc0_1.q)=0 v(xdut.xcore.xc0_1.qb)={vdd} v(xdut.xcore.xc0_2.q)=0 v(xdut.xcore.xc0_2.qb)={vdd} v(xdut.xcore.xc0_3.q)=0 v(xdut.xcore.xc0_3.qb)={vdd}
++ v(xdut.xcore.xc0_4.q)=0 v(xdut.xcore.xc0_4.qb)={vdd} v(xdut.xcore.xc0_5.q)=0 v(xdut.xcore.xc0_5.qb)={vdd} v(xdut.xcore.xc0_6.q)=0 v(xdut.xcore.xc0_6.qb)={vdd} v(xdut.xcore.xc0_7.q)=0 v(xdut.xcore.xc0_7.qb)={vdd}
++ v(xdut.xcore.xc0_8.q)=0 v(xdut.xcore.xc0_8.qb)={vdd} v(xdut.xcore.xc0_9.q)=0 v(xdut.xcore.xc0_9.qb)={vdd} v(xdut.xcore.xc0_10.q)=0 v(xdut.xcore.xc0_10.qb)={vdd} v(xdut.xcore.xc0_11.q)=0 v(xdut.xcore.xc0_11.qb)={vdd}
++ v(xdut.xcore.xc0_12.q)=0 v(xdut.xcore.xc0_12.qb)={vdd} v(xdut.xcore.xc0_13.q)=0 v(xdut.xcore.xc0_13.qb)={vdd} v(xdut.xcore.xc0_14.q)=0 v(xdut.xcore.xc0_14.qb)={vdd} v(xdut.xcore.xc0_15.q)=0 v(xdut.xcore.xc0_15.qb)={vdd}
+.ic v(xdut.xcore.xc1_0.q)={vdd} v(xdut.xcore.xc1_0.qb)=0 v(xdut.xcore.xc1_1.q)={vdd} v(xdut.xcore.xc1_1.qb)=0 v(xdut.xcore.xc1_2.q)={vdd} v(xdut.xcore.xc1_2.qb)=0 v(xdut.xcore.xc1_3.q)={vdd} v(xdut.xcore.xc1_3.qb)=0
++ v(xdut.xcore.xc1_4.q)={vdd} v(xdut.xcore.xc1_4.qb)=0 v(xdut.xcore.xc1_5.q)={vdd} v(xdut.xcore.xc1_5.qb)=0 v(xdut.xcore.xc1_6.q)={vdd} v(xdut.xcore.xc1_6.qb)=0 v(xdut.xcore.xc1_7.q)={vdd} v(xdut.xcore.xc1_7.qb)=0
++ v(xdut.xcore.xc1_8.q)={vdd} v(xdut.xcore.xc1_8.qb)=0 v(xdut.xcore.xc1_9.q)={vdd} v(xdut.xcore.xc1_9.qb)=0 v(xdut.xcore.xc1_10.q)={vdd} v(xdut.xcore.xc1_10.qb)=0 v(xdut.xcore.xc1_11.q)={vdd} v(xdut.xcore.xc1_11.qb)=0
++ v(xdut.xcore.xc1_12.q)={vdd} v(xdut.xcore.xc1_12.qb)=0 v(xdut.xcore.xc1_13.q)={vdd} v(xdut.xcore.xc1_13.qb)=0 v(xdut.xcore.xc1_14.q)={vdd} v(xdut.xcore.xc1_14.qb)=0 v(xdut.xcore.xc1_15.q)={vdd} v(xdut.xcore.xc1_15.qb)=0
+.ic v(xdut.xcore.xc2_0.q)={vdd} v(xdut.xcore.xc2_0.qb)=0 v(xdut.xcore.xc2_1.q)={vdd} v(xdut.xcore.xc2_1.qb)=0 v(xdut.xcore.xc2_2.q)={vdd} v(xdut.xcore.xc2_2.qb)=0 v(xdut.xcore.xc2_3.q)={vdd} v(xdut.xcore.xc2_3.qb)=0
++ v(xdut.xcore.xc2_4.q)={vdd} v(xdut.xcore.xc2_4.qb)=0 v(xdut.xcore.xc2_5.q)={vdd} v(xdut.xcore.xc2_5.qb)=0 v(xdut.xcore.xc2_6.q)={vdd} v(xdut.xcore.xc2_6.qb)=0 v(xdut.xcore.xc2_7.q)={vdd} v(xdut.xcore.xc2_7.qb)=0
++ v(xdut.xcore.xc2_8.q)={vdd} v(xdut.xcore.xc2_8.qb)=0 v(xdut.xcore.xc2_9.q)={vdd} v(xdut.xcore.xc2_9.qb)=0 v(xdut.xcore.xc2_10.q)={vdd} v(xdut.xcore.xc2_10.qb)=0 v(xdut.xcore.xc2_11.q)={vdd} v(xdut.xcore.xc2_11.qb)=0
++ v(xdut.xcore.xc2_12.q)={vdd} v(xdut.xcore.xc2_12.qb)=0 v(xdut.xcore.xc2_13.q)={vdd} v(xdut.xcore.xc2_13.qb)=0 v(xdut.xcore.xc2_14.q)={vdd} v(xdut.xcore.xc2_14.qb)=0 v(xdut.xcore.xc2_15.q)={vdd} v(xdut.xcore.xc2_15.qb)=0
+.ic v(xdut.xcore.xc3_0.q)={vdd} v(xdut.xcore.xc3_0.qb)=0 v(xdut.xcore.xc3_1.q)={vdd} v(xdut.xcore.xc3_1.qb)=0 v(xdut.xcore.xc3_2.q)={vdd} v(xdut.xcore.xc3_2.qb)=0 v(xdut.xcore.xc3_3.q)={vdd} v(xdut.xcore.xc3_3.qb)=0
++ v(xdut.xcore.xc3_4.q)={vdd} v(xdut.xcore.xc3_4.qb)=0 v(xdut.xcore.xc3_5.q)={vdd} v(xdut.xcore.xc3_5.qb)=0 v(xdut.xcore.xc3_6.q)={vdd} v(xdut.xcore.xc3_6.qb)=0 v(xdut.xcore.xc3_7.q)={vdd} v(xdut.xcore.xc3_7.qb)=0
++ v(xdut.xcore.xc3_8.q)={vdd} v(xdut.xcore.xc3_8.qb)=0 v(xdut.xcore.xc3_9.q)={vdd} v(xdut.xcore.xc3_9.qb)=0 v(xdut.xcore.xc3_10.q)={vdd} v(xdut.xcore.xc3_10.qb)=0 v(xdut.xcore.xc3_11.q)={vdd} v(xdut.xcore.xc3_11.qb)=0
++ v(xdut.xcore.xc3_12.q)={vdd} v(xdut.xcore.xc3_12.qb)=0 v(xdut.xcore.xc3_13.q)={vdd} v(xdut.xcore.xc3_13.qb)=0 v(xdut.xcore.xc3_14.q)={vdd} v(xdut.xcore.xc3_14.qb)=0 v(xdut.xcore.xc3_15.q)={vdd} v(xdut.xcore.xc3_15.qb)=0
+.ic v(xdut.xcore.xc4_0.q)={vdd} v(xdut.xcore.xc4_0.qb)=0 v(xdut.xcore.xc4_1.q)={vdd} v(xdut.xcore.xc4_1.qb)=0 v(xdut.xcore.xc4_2.q)={vdd} v(xdut.xcore.xc4_2.qb)=0 v(xdut.xcore.xc4_3.q)={vdd} v(xdut.xcore.xc4_3.qb)=0
++ v(xdut.xcore.xc4_4.q)={vdd} v(xdut.xcore.xc4_4.qb)=0 v(xdut.xcore.xc4_5.q)={vdd} v(xdut.xcore.xc4_5.qb)=0 v(xdut.xcore.xc4_6.q)={vdd} v(xdut.xcore.xc4_6.qb)=0 v(xdut.xcore.xc4_7.q)={vdd} v(xdut.xcore.xc4_7.qb)=0
++ v(xdut.xcore.xc4_8.q)={vdd} v(xdut.xcore.xc4_8.qb)=0 v(xdut.xcore.xc4_9.q)={vdd} v(xdut.xcore.xc4_9.qb)=0 v(xdut.xcore.xc4_10.q)={vdd} v(xdut.xcore.xc4_10.qb)=0 v(xdut.xcore.xc4_11.q)={vdd} v(xdut.xcore.xc4_11.qb)=0
++ v(xdut.xcore.xc4_12.q)={vdd} v(xdut.xcore.xc4_12.qb)=0 v(xdut.xcore.xc4_13.q)={vdd} v(xdut.xcore.xc4_13.qb)=0 v(xdut.xcore.xc4_14.q)={vdd} v(xdut.xcore.xc4_14.qb)=0 v(xdut.xcore.xc4_15.q)={vdd} v(xdut.xcore.xc4_15.qb)=0
+.ic v(xdut.xcore.xc5_0.q)={vdd} v(xdut.xcore.xc5_0.qb)=0 v(xdut.xcore.xc5_1.q)={vdd} v(xdut.xcore.xc5_1.qb)=0 v(xdut.xcore.xc5_2.q)={vdd} v(xdut.xcore.xc5_2.qb)=0 v(xdut.xcore.xc5_3.q)={vdd} v(xdut.xcore.xc5_3.qb)=0
++ v(xdut.xcore.xc5_4.q)={vdd} v(xdut.xcore.xc5_4.qb)=0 v(xdut.xcore.xc5_5.q)={vdd} v(xdut.xcore.xc5_5.qb)=0 v(xdut.xcore.xc5_6.q)={vdd} v(xdut.xcore.xc5_6.qb)=0 v(xdut.xcore.xc5_7.q)={vdd} v(xdut.xcore.xc5_7.qb)=0
++ v(xdut.xcore.xc5_8.q)={vdd} v(xdut.xcore.xc5_8.qb)=0 v(xdut.xcore.xc5_9.q)={vdd} v(xdut.xcore.xc5_9.qb)=0 v(xdut.xcore.xc5_10.q)={vdd} v(xdut.xcore.xc5_10.qb)=0 v(xdut.xcore.xc5_11.q)={vdd} v(xdut.xcore.xc5_11.qb)=0
++ v(xdut.xcore.xc5_12.q)={vdd} v(xdut.xcore.xc5_12.qb)=0 v(xdut.xcore.xc5_13.q)={vdd} v(xdut.xcore.xc5_13.qb)=0 v(xdut.xcore.xc5_14.q)={vdd} v(xdut.xcore.xc5_14.qb)=0 v(xdut.xcore.xc5_15.q)={vdd} v(xdut.xcore.xc5_15.qb)=0
+.ic v(xdut.xcore.xc6_0.q)={vdd} v(xdut.xcore.xc6_0.qb)=0 v(xdut.xcore.xc6_1.q)={vdd} v(xdut.xcore.xc6_1.qb)=0 v(xdut.xcore.xc6_2.q)={vdd} v(xdut.xcore.xc6_2.qb)=0 v(xdut.xcore.xc6_3.q)={vdd} v(xdut.xcore.xc6_3.qb)=0
++ v(xdut.xcore.xc6_4.q)={vdd} v(xdut.xcore.xc6_4.qb)=0 v(xdut.xcore.xc6_5.q)={vdd} v(xdut.xcore.xc6_5.qb)=0 v(xdut.xcore.xc6_6.q)={vdd} v(xdut.xcore.xc6_6.qb)=0 v(xdut.xcore.xc6_7.q)={vdd} v(xdut.xcore.xc6_7.qb)=0
++ v(xdut.xcore.xc6_8.q)={vdd} v(xdut.xcore.xc6_8.qb)=0 v(xdut.xcore.xc6_9.q)={vdd} v(xdut.xcore.xc6_9.qb)=0 v(xdut.xcore.xc6_10.q)={vdd} v(xdut.xcore.xc6_10.qb)=0 v(xdut.xcore.xc6_11.q)={vdd} v(xdut.xcore.xc6_11.qb)=0
++ v(xdut.xcore.xc6_12.q)={vdd} v(xdut.xcore.xc6_12.qb)=0 v(xdut.xcore.xc6_13.q)={vdd} v(xdut.xcore.xc6_13.qb)=0 v(xdut.xcore.xc6_14.q)={vdd} v(xdut.xcore.xc6_14.qb)=0 v(xdut.xcore.xc6_15.q)={vdd} v(xdut.xcore.xc6_15.qb)=0
+.ic v(xdut.xcore.xc7_0.q)={vdd} v(xdut.xcore.xc7_0.qb)=0 v(xdut.xcore.xc7_1.q)={vdd} v(xdut.xcore.xc7_1.qb)=0 v(xdut.xcore.xc7_2.q)={vdd} v(xdut.xcore.xc7_2.qb)=0 v(xdut.xcore.xc7_3.q)={vdd} v(xdut.xcore.xc7_3.qb)=0
++ v(xdut.xcore.xc7_4.q)={vdd} v(xdut.xcore.xc7_4.qb)=0 v(xdut.xcore.xc7_5.q)={vdd} v(xdut.xcore.xc7_5.qb)=0 v(xdut.xcore.xc7_6.q)={vdd} v(xdut.xcore.xc7_6.qb)=0 v(xdut.xcore.xc7_7.q)={vdd} v(xdut.xcore.xc7_7.qb)=0
++ v(xdut.xcore.xc7_8.q)={vdd} v(xdut.xcore.xc7_8.qb)=0 v(xdut.xcore.xc7_9.q)={vdd} v(xdut.xcore.xc7_9.qb)=0 v(xdut.xcore.xc7_10.q)={vdd} v(xdut.xcore.xc7_10.qb)=0 v(xdut.xcore.xc7_11.q)={vdd} v(xdut.xcore.xc7_11.qb)=0
++ v(xdut.xcore.xc7_12.q)={vdd} v(xdut.xcore.xc7_12.qb)=0 v(xdut.xcore.xc7_13.q)={vdd} v(xdut.xcore.xc7_13.qb)=0 v(xdut.xcore.xc7_14.q)={vdd} v(xdut.xcore.xc7_14.qb)=0 v(xdut.xcore.xc7_15.q)={vdd} v(xdut.xcore.xc7_15.qb)=0
+.ic v(xdut.xcore.xc8_0.q)={vdd} v(xdut.xcore.xc8_0.qb)=0 v(xdut.xcore.xc8_1.q)={vdd} v(xdut.xcore.xc8_1.qb)=0 v(xdut.xcore.xc8_2.q)={vdd} v(xdut.xcore.xc8_2.qb)=0 v(xdut.xcore.xc8_3.q)={vdd} v(xdut.xcore.xc8_3.qb)=0
++ v(xdut.xcore.xc8_4.q)={vdd} v(xdut.xcore.xc8_4.qb)=0 v(xdut.xcore.xc8_5.q)={vdd} v(xdut.xcore.xc8_5.qb)=0 v(xdut.xcore.xc8_6.q)={vdd} v(xdut.xcore.xc8_6.qb)=0 v(xdut.xcore.xc8_7.q)={vdd} v(xdut.xcore.xc8_7.qb)=0
++ v(xdut.xcore.xc8_8.q)={vdd} v(xdut.xcore.xc8_8.qb)=0 v(xdut.xcore.xc8_9.q)={vdd} v(xdut.xcore.xc8_9.qb)=0 v(xdut.xcore.xc8_10.q)={vdd} v(xdut.xcore.xc8_10.qb)=0 v(xdut.xcore.xc8_11.q)={vdd} v(xdut.xcore.xc8_11.qb)=0
++ v(xdut.xcore.xc8_12.q)={vdd} v(xdut.xcore.xc8_12.qb)=0 v(xdut.xcore.xc8_13.q)={vdd} v(xdut.xcore.xc8_13.qb)=0 v(xdut.xcore.xc8_14.q)={vdd} v(xdut.xcore.xc8_14.qb)=0 v(xdut.xcore.xc8_15.q)={vdd} v(xdut.xcore.xc8_15.qb)=0
+.ic v(xdut.xcore.xc9_0.q)={vdd} v(xdut.xcore.xc9_0.qb)=0 v(xdut.xcore.xc9_1.q)={vdd} v(xdut.xcore.xc9_1.qb)=0 v(xdut.xcore.xc9_2.q)={vdd} v(xdut.xcore.xc9_2.qb)=0 v(xdut.xcore.xc9_3.q)={vdd} v(xdut.xcore.xc9_3.qb)=0
++ v(xdut.xcore.xc9_4.q)={vdd} v(xdut.xcore.xc9_4.qb)=0 v(xdut.xcore.xc9_5.q)={vdd} v(xdut.xcore.xc9_5.qb)=0 v(xdut.xcore.xc9_6.q)={vdd} v(xdut.xcore.xc9_6.qb)=0 v(xdut.xcore.xc9_7.q)={vdd} v(xdut.xcore.xc9_7.qb)=0
++ v(xdut.xcore.xc9_8.q)={vdd} v(xdut.xcore.xc9_8.qb)=0 v(xdut.xcore.xc9_9.q)={vdd} v(xdut.xcore.xc9_9.qb)=0 v(xdut.xcore.xc9_10.q)={vdd} v(xdut.xcore.xc9_10.qb)=0 v(xdut.xcore.xc9_11.q)={vdd} v(xdut.xcore.xc9_11.qb)=0
++ v(xdut.xcore.xc9_12.q)={vdd} v(xdut.xcore.xc9_12.qb)=0 v(xdut.xcore.xc9_13.q)={vdd} v(xdut.xcore.xc9_13.qb)=0 v(xdut.xcore.xc9_14.q)={vdd} v(xdut.xcore.xc9_14.qb)=0 v(xdut.xcore.xc9_15.q)={vdd} v(xdut.xcore.xc9_15.qb)=0
+.ic v(xdut.xcore.xc10_0.q)={vdd} v(xdut.xcore.xc10_0.qb)=0 v(xdut.xcore.xc10_1.q)={vdd} v(xdut.xcore.xc10_1.qb)=0 v(xdut.xcore.xc10_2.q)={vdd} v(xdut.xcore.xc10_2.qb)=0 v(xdut.xcore.xc10_3.q)={vdd} v(xdut.xcore.xc10_3.qb)=0
++ v(xdut.xcore.xc10_4.q)={vdd} v(xdut.xcore.xc10_4.qb)=0 v(xdut.xcore.xc10_5.q)={vdd} v(xdut.xcore.xc10_5.qb)=0 v(xdut.xcore.xc10_6.q)={vdd} v(xdut.xcore.xc10_6.qb)=0 v(xdut.xcore.xc10_7.q)={vdd} v(xdut.xcore.xc10_7.qb)=0
++ v(xdut.xcore.xc10_8.q)={vdd} v(xdut.xcore.xc10_8.qb)=0 v(xdut.xcore.xc10_9.q)={vdd} v(xdut.xcore.xc10_9.qb)=0 v(xdut.xcore.xc10_10.q)={vdd} v(xdut.xcore.xc10_10.qb)=0 v(xdut.xcore.xc10_11.q)={vdd} v(xdut.xcore.xc10_11.qb)=0
++ v(xdut.xcore.xc10_12.q)={vdd} v(xdut.xcore.xc10_12.qb)=0 v(xdut.xcore.xc10_13.q)={vdd} v(xdut.xcore.xc10_13.qb)=0 v(xdut.xcore.xc10_14.q)={vdd} v(xdut.xcore.xc10_14.qb)=0 v(xdut.xcore.xc10_15.q)={vdd} v(xdut.xcore.xc10_15.qb)=0
+.ic v(xdut.xcore.xc11_0.q)={vdd} v(xdut.xcore.xc11_0.qb)=0 v(xdut.xcore.xc11_1.q)={vdd} v(xdut.xcore.xc11_1.qb)=0 v(xdut.xcore.xc11_2.q)={vdd} v(xdut.xcore.xc11_2.qb)=0 v(xdut.xcore.xc11_3.q)={vdd} v(xdut.xcore.xc11_3.qb)=0
++ v(xdut.xcore.xc11_4.q)={vdd} v(xdut.xcore.xc11_4.qb)=0 v(xdut.xcore.xc11_5.q)={vdd} v(xdut.xcore.xc11_5.qb)=0 v(xdut.xcore.xc11_6.q)={vdd} v(xdut.xcore.xc11_6.qb)=0 v(xdut.xcore.xc11_7.q)={vdd} v(xdut.xcore.xc11_7.qb)=0
++ v(xdut.xcore.xc11_8.q)={vdd} v(xdut.xcore.xc11_8.qb)=0 v(xdut.xcore.xc11_9.q)={vdd} v(xdut.xcore.xc11_9.qb)=0 v(xdut.xcore.xc11_10.q)={vdd} v(xdut.xcore.xc11_10.qb)=0 v(xdut.xcore.xc11_11.q)={vdd} v(xdut.xcore.xc11_11.qb)=0
++ v(xdut.xcore.xc11_12.q)={vdd} v(xdut.xcore.xc11_12.qb)=0 v(xdut.xcore.xc11_13.q)={vdd} v(xdut.xcore.xc11_13.qb)=0 v(xdut.xcore.xc11_14.q)={vdd} v(xdut.xcore.xc11_14.qb)=0 v(xdut.xcore.xc11_15.q)={vdd} v(xdut.xcore.xc11_15.qb)=0
+.ic v(xdut.xcore.xc12_0.q)={vdd} v(xdut.xcore.xc12_0.qb)=0 v(xdut.xcore.xc12_1.q)={vdd} v(xdut.xcore.xc12_1.qb)=0 v(xdut.xcore.xc12_2.q)={vdd} v(xdut.xcore.xc12_2.qb)=0 v(xdut.xcore.xc12_3.q)={vdd} v(xdut.xcore.xc12_3.qb)=0
++ v(xdut.xcore.xc12_4.q)={vdd} v(xdut.xcore.xc12_4.qb)=0 v(xdut.xcore.xc12_5.q)={vdd} v(xdut.xcore.xc12_5.qb)=0 v(xdut.xcore.xc12_6.q)={vdd} v(xdut.xcore.xc12_6.qb)=0 v(xdut.xcore.xc12_7.q)={vdd} v(xdut.xcore.xc12_7.qb)=0
++ v(xdut.xcore.xc12_8.q)={vdd} v(xdut.xcore.xc12_8.qb)=0 v(xdut.xcore.xc12_9.q)={vdd} v(xdut.xcore.xc12_9.qb)=0 v(xdut.xcore.xc12_10.q)={vdd} v(xdut.xcore.xc12_10.qb)=0 v(xdut.xcore.xc12_11.q)={vdd} v(xdut.xcore.xc12_11.qb)=0
++ v(xdut.xcore.xc12_12.q)={vdd} v(xdut.xcore.xc12_12.qb)=0 v(xdut.xcore.xc12_13.q)={vdd} v(xdut.xcore.xc12_13.qb)=0 v(xdut.xcore.xc12_14.q)={vdd} v(xdut.xcore.xc12_14.qb)=0 v(xdut.xcore.xc12_15.q)={vdd} v(xdut.xcore.xc12_15.qb)=0
+.ic v(xdut.xcore.xc13_0.q)={vdd} v(xdut.xcore.xc13_0.qb)=0 v(xdut.xcore.xc13_1.q)={vdd} v(xdut.xcore.xc13_1.qb)=0 v(xdut.xcore.xc13_2.q)={vdd} v(xdut.xcore.xc13_2.qb)=0 v(xdut.xcore.xc13_3.q)={vdd} v(xdut.xcore.xc13_3.qb)=0
++ v(xdut.xcore.xc13_4.q)={vdd} v(xdut.xcore.xc13_4.qb)=0 v(xdut.xcore.xc13_5.q)={vdd} v(xdut.xcore.xc13_5.qb)=0 v(xdut.xcore.xc13_6.q)={vdd} v(xdut.xcore.xc13_6.qb)=0 v(xdut.xcore.xc13_7.q)={vdd} v(xdut.xcore.xc13_7.qb)=0
++ v(xdut.xcore.xc13_8.q)={vdd} v(xdut.xcore.xc13_8.qb)=0 v(xdut.xcore.xc13_9.q)={vdd} v(xdut.xcore.xc13_9.qb)=0 v(xdut.xcore.xc13_10.q)={vdd} v(xdut.xcore.xc13_10.qb)=0 v(xdut.xcore.xc13_11.q)={vdd} v(xdut.xcore.xc13_11.qb)=0
++ v(xdut.xcore.xc13_12.q)={vdd} v(xdut.xcore.xc13_12.qb)=0 v(xdut.xcore.xc13_13.q)={vdd} v(xdut.xcore.xc13_13.qb)=0 v(xdut.xcore.xc13_14.q)={vdd} v(xdut.xcore.xc13_14.qb)=0 v(xdut.xcore.xc13_15.q)={vdd} v(xdut.xcore.xc13_15.qb)=0
+.ic v(xdut.xcore.xc14_0.q)={vdd} v(xdut.xcore.xc14_0.qb)=0 v(xdut.xcore.xc14_1.q)={vdd} v(xdut.xcore.xc14_1.qb)=0 v(xdut.xcore.xc14_2.q)={vdd} v(xdut.xcore.xc14_2.qb)=0 v(xdut.xcore.xc14_3.q)={vdd} v(xdut.xcore.xc14_3.qb)=0
++ v(xdut.xcore.xc14_4.q)={vdd} v(xdut.xcore.xc14_4.qb)=0 v(xdut.xcore.xc14_5.q)={vdd} v(xdut.xcore.xc14_5.qb)=0 v(xdut.xcore.xc14_6.q)={vdd} v(xdut.xcore.xc14_6.qb)=0 v(xdut.xcore.xc14_7.q)={vdd} v(xdut.xcore.xc14_7.qb)=0
++ v(xdut.xcore.xc14_8.q)={vdd} v(xdut.xcore.xc14_8.qb)=0 v(xdut.xcore.xc14_9.q)={vdd} v(xdut.xcore.xc14_9.qb)=0 v(xdut.xcore.xc14_10.q)={vdd} v(xdut.xcore.xc14_10.qb)=0 v(xdut.xcore.xc14_11.q)={vdd} v(xdut.xcore.xc14_11.qb)=0
++ v(xdut.xcore.xc14_12.q)={vdd} v(xdut.xcore.xc14_12.qb)=0 v(xdut.xcore.xc14_13.q)={vdd} v(xdut.xcore.xc14_13.qb)=0 v(xdut.xcore.xc14_14.q)={vdd} v(xdut.xcore.xc14_14.qb)=0 v(xdut.xcore.xc14_15.q)={vdd} v(xdut.xcore.xc14_15.qb)=0
+.ic v(xdut.xcore.xc15_0.q)={vdd} v(xdut.xcore.xc15_0.qb)=0 v(xdut.xcore.xc15_1.q)={vdd} v(xdut.xcore.xc15_1.qb)=0 v(xdut.xcore.xc15_2.q)={vdd} v(xdut.xcore.xc15_2.qb)=0 v(xdut.xcore.xc15_3.q)={vdd} v(xdut.xcore.xc15_3.qb)=0
++ v(xdut.xcore.xc15_4.q)={vdd} v(xdut.xcore.xc15_4.qb)=0 v(xdut.xcore.xc15_5.q)={vdd} v(xdut.xcore.xc15_5.qb)=0 v(xdut.xcore.xc15_6.q)={vdd} v(xdut.xcore.xc15_6.qb)=0 v(xdut.xcore.xc15_7.q)={vdd} v(xdut.xcore.xc15_7.qb)=0
++ v(xdut.xcore.xc15_8.q)={vdd} v(xdut.xcore.xc15_8.qb)=0 v(xdut.xcore.xc15_9.q)={vdd} v(xdut.xcore.xc15_9.qb)=0 v(xdut.xcore.xc15_10.q)={vdd} v(xdut.xcore.xc15_10.qb)=0 v(xdut.xcore.xc15_11.q)={vdd} v(xdut.xcore.xc15_11.qb)=0
++ v(xdut.xcore.xc15_12.q)={vdd} v(xdut.xcore.xc15_12.qb)=0 v(xdut.xcore.xc15_13.q)={vdd} v(xdut.xcore.xc15_13.qb)=0 v(xdut.xcore.xc15_14.q)={vdd} v(xdut.xcore.xc15_14.qb)=0 v(xdut.xcore.xc15_15.q)={vdd} v(xdut.xcore.xc15_15.qb)=0
+* Cells holding 1: the sum of every cell's Q over VDD (a sensing source; it loads no node).
+Bones ones 0 V=(
++ v(xdut.xcore.xc0_0.q)+v(xdut.xcore.xc0_1.q)+v(xdut.xcore.xc0_2.q)+v(xdut.xcore.xc0_3.q)+v(xdut.xcore.xc0_4.q)+v(xdut.xcore.xc0_5.q)+v(xdut.xcore.xc0_6.q)+v(xdut.xcore.xc0_7.q)+v(xdut.xcore.xc0_8.q)+v(xdut.xcore.xc0_9.q)+v(xdut.xcore.xc0_10.q)+v(xdut.xcore.xc0_11.q)+v(xdut.xcore.xc0_12.q)+v(xdut.xcore.xc0_13.q)+v(xdut.xcore.xc0_14.q)+v(xdut.xcore.xc0_15.q)+
++ v(xdut.xcore.xc1_0.q)+v(xdut.xcore.xc1_1.q)+v(xdut.xcore.xc1_2.q)+v(xdut.xcore.xc1_3.q)+v(xdut.xcore.xc1_4.q)+v(xdut.xcore.xc1_5.q)+v(xdut.xcore.xc1_6.q)+v(xdut.xcore.xc1_7.q)+v(xdut.xcore.xc1_8.q)+v(xdut.xcore.xc1_9.q)+v(xdut.xcore.xc1_10.q)+v(xdut.xcore.xc1_11.q)+v(xdut.xcore.xc1_12.q)+v(xdut.xcore.xc1_13.q)+v(xdut.xcore.xc1_14.q)+v(xdut.xcore.xc1_15.q)+
++ v(xdut.xcore.xc2_0.q)+v(xdut.xcore.xc2_1.q)+v(xdut.xcore.xc2_2.q)+v(xdut.xcore.xc2_3.q)+v(xdut.xcore.xc2_4.q)+v(xdut.xcore.xc2_5.q)+v(xdut.xcore.xc2_6.q)+v(xdut.xcore.xc2_7.q)+v(xdut.xcore.xc2_8.q)+v(xdut.xcore.xc2_9.q)+v(xdut.xcore.xc2_10.q)+v(xdut.xcore.xc2_11.q)+v(xdut.xcore.xc2_12.q)+v(xdut.xcore.xc2_13.q)+v(xdut.xcore.xc2_14.q)+v(xdut.xcore.xc2_15.q)+
++ v(xdut.xcore.xc3_0.q)+v(xdut.xcore.xc3_1.q)+v(xdut.xcore.xc3_2.q)+v(xdut.xcore.xc3_3.q)+v(xdut.xcore.xc3_4.q)+v(xdut.xcore.xc3_5.q)+v(xdut.xcore.xc3_6.q)+v(xdut.xcore.xc3_7.q)+v(xdut.xcore.xc3_8.q)+v(xdut.xcore.xc3_9.q)+v(xdut.xcore.xc3_10.q)+v(xdut.xcore.xc3_11.q)+v(xdut.xcore.xc3_12.q)+v(xdut.xcore.xc3_13.q)+v(xdut.xcore.xc3_14.q)+v(xdut.xcore.xc3_15.q)+
++ v(xdut.xcore.xc4_0.q)+v(xdut.xcore.xc4_1.q)+v(xdut.xcore.xc4_2.q)+v(xdut.xcore.xc4_3.q)+v(xdut.xcore.xc4_4.q)+v(xdut.xcore.xc4_5.q)+v(xdut.xcore.xc4_6.q)+v(xdut.xcore.xc4_7.q)+v(xdut.xcore.xc4_8.q)+v(xdut.xcore.xc4_9.q)+v(xdut.xcore.xc4_10.q)+v(xdut.xcore.xc4_11.q)+v(xdut.xcore.xc4_12.q)+v(xdut.xcore.xc4_13.q)+v(xdut.xcore.xc4_14.q)+v(xdut.xcore.xc4_15.q)+
++ v(xdut.xcore.xc5_0.q)+v(xdut.xcore.xc5_1.q)+v(xdut.xcore.xc5_2.q)+v(xdut.xcore.xc5_3.q)+v(xdut.xcore.xc5_4.q)+v(xdut.xcore.xc5_5.q)+v(xdut.xcore.xc5_6.q)+v(xdut.xcore.xc5_7.q)+v(xdut.xcore.xc5_8.q)+v(xdut.xcore.xc5_9.q)+v(xdut.xcore.xc5_10.q)+v(xdut.xcore.xc5_11.q)+v(xdut.xcore.xc5_12.q)+v(xdut.xcore.xc5_13.q)+v(xdut.xcore.xc5_14.q)+v(xdut.xcore.xc5_15.q)+
++ v(xdut.xcore.xc6_0.q)+v(xdut.xcore.xc6_1.q)+v(xdut.xcore.xc6_2.q)+v(xdut.xcore.xc6_3.q)+v(xdut.xcore.xc6_4.q)+v(xdut.xcore.xc6_5.q)+v(xdut.xcore.xc6_6.q)+v(xdut.xcore.xc6_7.q)+v(xdut.xcore.xc6_8.q)+v(xdut.xcore.xc6_9.q)+v(xdut.xcore.xc6_10.q)+v(xdut.xcore.xc6_11.q)+v(xdut.xcore.xc6_12.q)+v(xdut.xcore.xc6_13.q)+v(xdut.xcore.xc6_14.q)+v(xdut.xcore.xc6_15.q)+
++ v(xdut.xcore.xc7_0.q)+v(xdut.xcore.xc7_1.q)+v(xdut.xcore.xc7_2.q)+v(xdut.xcore.xc7_3.q)+v(xdut.xcore.xc7_4.q)+v(xdut.xcore.xc7_5.q)+v(xdut.xcore.xc7_6.q)+v(xdut.xcore.xc7_7.q)+v(xdut.xcore.xc7_8.q)+v(xdut.xcore.xc7_9.q)+v(xdut.xcore.xc7_10.q)+v(xdut.xcore.xc7_11.q)+v(xdut.xcore.xc7_12.q)+v(xdut.xcore.xc7_13.q)+v(xdut.xcore.xc7_14.q)+v(xdut.xcore.xc7_15.q)+
++ v(xdut.xcore.xc8_0.q)+v(xdut.xcore.xc8_1.q)+v(xdut.xcore.xc8_2.q)+v(xdut.xcore.xc8_3.q)+v(xdut.xcore.xc8_4.q)+v(xdut.xcore.xc8_5.q)+v(xdut.xcore.xc8_6.q)+v(xdut.xcore.xc8_7.q)+v(xdut.xcore.xc8_8.q)+v(xdut.xcore.xc8_9.q)+v(xdut.xcore.xc8_10.q)+v(xdut.xcore.xc8_11.q)+v(xdut.xcore.xc8_12.q)+v(xdut.xcore.xc8_13.q)+v(xdut.xcore.xc8_14.q)+v(xdut.xcore.xc8_15.q)+
++ v(xdut.xcore.xc9_0.q)+v(xdut.xcore.xc9_1.q)+v(xdut.xcore.xc9_2.q)+v(xdut.xcore.xc9_3.q)+v(xdut.xcore.xc9_4.q)+v(xdut.xcore.xc9_5.q)+v(xdut.xcore.xc9_6.q)+v(xdut.xcore.xc9_7.q)+v(xdut.xcore.xc9_8.q)+v(xdut.xcore.xc9_9.q)+v(xdut.xcore.xc9_10.q)+v(xdut.xcore.xc9_11.q)+v(xdut.xcore.xc9_12.q)+v(xdut.xcore.xc9_13.q)+v(xdut.xcore.xc9_14.q)+v(xdut.xcore.xc9_15.q)+
++ v(xdut.xcore.xc10_0.q)+v(xdut.xcore.xc10_1.q)+v(xdut.xcore.xc10_2.q)+v(xdut.xcore.xc10_3.q)+v(xdut.xcore.xc10_4.q)+v(xdut.xcore.xc10_5.q)+v(xdut.xcore.xc10_6.q)+v(xdut.xcore.xc10_7.q)+v(xdut.xcore.xc10_8.q)+v(xdut.xcore.xc10_9.q)+v(xdut.xcore.xc10_10.q)+v(xdut.xcore.xc10_11.q)+v(xdut.xcore.xc10_12.q)+v(xdut.xcore.xc10_13.q)+v(xdut.xcore.xc10_14.q)+v(xdut.xcore.xc10_15.q)+
++ v(xdut.xcore.xc11_0.q)+v(xdut.xcore.xc11_1.q)+v(xdut.xcore.xc11_2.q)+v(xdut.xcore.xc11_3.q)+v(xdut.xcore.xc11_4.q)+v(xdut.xcore.xc11_5.q)+v(xdut.xcore.xc11_6.q)+v(xdut.xcore.xc11_7.q)+v(xdut.xcore.xc11_8.q)+v(xdut.xcore.xc11_9.q)+v(xdut.xcore.xc11_10.q)+v(xdut.xcore.xc11_11.q)+v(xdut.xcore.xc11_12.q)+v(xdut.xcore.xc11_13.q)+v(xdut.xcore.xc11_14.q)+v(xdut.xcore.xc11_15.q)+
++ v(xdut.xcore.xc12_0.q)+v(xdut.xcore.xc12_1.q)+v(xdut.xcore.xc12_2.q)+v(xdut.xcore.xc12_3.q)+v(xdut.xcore.xc12_4.q)+v(xdut.xcore.xc12_5.q)+v(xdut.xcore.xc12_6.q)+v(xdut.xcore.xc12_7.q)+v(xdut.xcore.xc12_8.q)+v(xdut.xcore.xc12_9.q)+v(xdut.xcore.xc12_10.q)+v(xdut.xcore.xc12_11.q)+v(xdut.xcore.xc12_12.q)+v(xdut.xcore.xc12_13.q)+v(xdut.xcore.xc12_14.q)+v(xdut.xcore.xc12_15.q)+
++ v(xdut.xcore.xc13_0.q)+v(xdut.xcore.xc13_1.q)+v(xdut.xcore.xc13_2.q)+v(xdut.xcore.xc13_3.q)+v(xdut.xcore.xc13_4.q)+v(xdut.xcore.xc13_5.q)+v(xdut.xcore.xc13_6.q)+v(xdut.xcore.xc13_7.q)+v(xdut.xcore.xc13_8.q)+v(xdut.xcore.xc13_9.q)+v(xdut.xcore.xc13_10.q)+v(xdut.xcore.xc13_11.q)+v(xdut.xcore.xc13_12.q)+v(xdut.xcore.xc13_13.q)+v(xdut.xcore.xc13_14.q)+v(xdut.xcore.xc13_15.q)+
++ v(xdut.xcore.xc14_0.q)+v(xdut.xcore.xc14_1.q)+v(xdut.xcore.xc14_2.q)+v(xdut.xcore.xc14_3.q)+v(xdut.xcore.xc14_4.q)+v(xdut.xcore.xc14_5.q)+v(xdut.xcore.xc14_6.q)+v(xdut.xcore.xc14_7.q)+v(xdut.xcore.xc14_8.q)+v(xdut.xcore.xc14_9.q)+v(xdut.xcore.xc14_10.q)+v(xdut.xcore.xc14_11.q)+v(xdut.xcore.xc14_12.q)+v(xdut.xcore.xc14_13.q)+v(xdut.xcore.xc14_14.q)+v(xdut.xcore.xc14_15.q)+
++ v(xdut.xcore.xc15_0.q)+v(xdut.xcore.xc15_1.q)+v(xdut.xcore.xc15_2.q)+v(xdut.xcore.xc15_3.q)+v(xdut.xcore.xc15_4.q)+v(xdut.xcore.xc15_5.q)+v(xdut.xcore.xc15_6.q)+v(xdut.xcore.xc15_7.q)+v(xdut.xcore.xc15_8.q)+v(xdut.xcore.xc15_9.q)+v(xdut.xcore.xc15_10.q)+v(xdut.xcore.xc15_11.q)+v(xdut.xcore.xc15_12.q)+v(xdut.xcore.xc15_13.q)+v(xdut.xcore.xc15_14.q)+v(xdut.xcore.xc15_15.q)
++ )/v(vdd_m)
+
+.save i(Vvdd) v(ones) v(clk) v(xdut.wen) v(xdut.pre_b)
+.tran 50p {10*tck} uic
+
+.control
+run
+write standby.raw
+* The window in seconds (the control language takes no parameters): the last 40 ns of the 100 ns run.
+meas tran iavg avg i(Vvdd) from=60n to=100n
+meas tran cells_at_1 find v(ones) at=99.9n
+let idd_ua = -iavg*1e6
+if cells_at_1 < 255.9
+  echo "standby: only $&cells_at_1 of 256 cells hold 1 at the end; the bench's data is not in the array"
+  quit 1
+end
+echo "idd_ua = $&idd_ua"
+.endc
 .end

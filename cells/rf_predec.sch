@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 960 290 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 960 260 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {stack, address low bit} 1030 215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 260 0 0 {name=MP0E
-W=1.0
+W=3.0
 L=0.2
 nf=1
 mult=1
@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 1380 290 0 0 {name=l29 sig_type=std_logic lab=P0}
 C {devices/lab_pin.sym} 1340 260 0 1 {name=l30 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 1380 230 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1380 260 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {NAND3 pull-up} 1450 215 0 0 0.2 0.2 {}
+T {NAND3 pull-up on EN: 3 um, PX rises into 4 NOR inputs when EN falls, which starts the WL fall (windows, DR2)} 1450 215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 460 0 0 {name=MP0H
 W=1.0
 L=0.2
@@ -264,7 +264,7 @@ C {devices/lab_pin.sym} 120 690 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 660 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {stack, address low bit} 190 615 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 660 0 0 {name=MP1E
-W=1.0
+W=3.0
 L=0.2
 nf=1
 mult=1
@@ -281,7 +281,7 @@ C {devices/lab_pin.sym} 540 690 0 0 {name=l53 sig_type=std_logic lab=P1}
 C {devices/lab_pin.sym} 500 660 0 1 {name=l54 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 540 630 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 540 660 0 0 {name=l56 sig_type=std_logic lab=VDD}
-T {pull-up on EN} 610 615 0 0 0.2 0.2 {}
+T {pull-up on EN: 3 um, as MP0E} 610 615 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 940 660 0 0 {name=MP1H
 W=1.0
 L=0.2
@@ -378,7 +378,7 @@ C {devices/lab_pin.sym} 960 890 0 0 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 960 860 0 0 {name=l76 sig_type=std_logic lab=VSS}
 T {stack, address low bit} 1030 815 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 860 0 0 {name=MP2E
-W=1.0
+W=3.0
 L=0.2
 nf=1
 mult=1
@@ -395,7 +395,7 @@ C {devices/lab_pin.sym} 1380 890 0 0 {name=l77 sig_type=std_logic lab=P2}
 C {devices/lab_pin.sym} 1340 860 0 1 {name=l78 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 1380 830 0 0 {name=l79 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1380 860 0 0 {name=l80 sig_type=std_logic lab=VDD}
-T {pull-up on EN} 1450 815 0 0 0.2 0.2 {}
+T {pull-up on EN: 3 um, as MP0E} 1450 815 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1060 0 0 {name=MP2H
 W=1.0
 L=0.2
@@ -492,7 +492,7 @@ C {devices/lab_pin.sym} 120 1290 0 0 {name=l99 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 1260 0 0 {name=l100 sig_type=std_logic lab=VSS}
 T {stack, address low bit} 190 1215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 1260 0 0 {name=MP3E
-W=1.0
+W=3.0
 L=0.2
 nf=1
 mult=1
@@ -509,7 +509,7 @@ C {devices/lab_pin.sym} 540 1290 0 0 {name=l101 sig_type=std_logic lab=P3}
 C {devices/lab_pin.sym} 500 1260 0 1 {name=l102 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 540 1230 0 0 {name=l103 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 540 1260 0 0 {name=l104 sig_type=std_logic lab=VDD}
-T {pull-up on EN} 610 1215 0 0 0.2 0.2 {}
+T {pull-up on EN: 3 um, as MP0E} 610 1215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 940 1260 0 0 {name=MP3H
 W=1.0
 L=0.2

@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 1380 90 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 60 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {NOR pull-down} 1450 15 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 260 0 0 {name=MB1P
-W=1.68
+W=3.4
 L=0.2
 nf=1
 mult=1
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 120 290 0 0 {name=l17 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 80 260 0 1 {name=l18 sig_type=std_logic lab=NO}
 C {devices/lab_pin.sym} 120 230 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 120 260 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {first driver stage PMOS (WL fall path)} 190 215 0 0 0.2 0.2 {}
+T {first driver stage PMOS (WL fall path): drives MB2P + MB2N} 190 215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=MB1N
 W=2.5
 L=0.15
@@ -144,9 +144,9 @@ C {devices/lab_pin.sym} 960 290 0 0 {name=l25 sig_type=std_logic lab=WL}
 C {devices/lab_pin.sym} 920 260 0 1 {name=l26 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 960 230 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 960 260 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {WL driver PMOS: ~50 fF word line at 1.32 V ss} 1030 215 0 0 0.2 0.2 {}
+T {WL driver PMOS: ~50 fF word line at 1.32 V ss; NMOS below as strong, since WL fall ends each access (windows, DR2)} 1030 215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 260 0 0 {name=MB2N
-W=2.5
+W=5.0
 L=0.15
 nf=1
 mult=1

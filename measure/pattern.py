@@ -1,7 +1,8 @@
 """Post script of the `pattern` bench: reads pattern.raw from $SIGNOFF_DIR (or the folder given) and prints,
 as `name = number` lines:
   bit_errors, bits_checked      RD against the expected word just before each next edge, over every compare
-                                 of measure/pattern_def.py (a bit counts right only within 20 % of its rail)
+                                 of measure/pattern_def.py (a bit counts right only within 20 % of its rail;
+                                 in a cycle with RE low, only if it stays there from the edge to the compare)
   cells_read_both               cells that the pattern reads both as 0 and as 1
   access_ns                     worst read access: from CLK at 50 % (rising) to the last 50 % crossing of an RD
                                  bit into its right value, over every enabled read; a bit wrong at its compare
@@ -44,10 +45,10 @@ def analyse(w):
     node = lambda n: _wave(w, f"v(xdut.{n})")
     clk, rd = _wave(w, "v(clk)"), [_wave(w, f"v(rd{j})") for j in range(pd.BITS)]
     cycles = pd.cycles()
-    if t[-1] < pd.edge_ns(len(cycles), tck * 1e9) * 1e-9 * 0.999:
-        raise Missing(f"the run stops at {t[-1] * 1e9:.1f} ns, before the pattern's end")
+    if t[-1] < pd.stop_ns(tck * 1e9) * 1e-9 - 1e-12:
+        raise Missing(f"the run stops at {t[-1] * 1e9:.3f} ns, before the pattern's end")
     edges = [first(t, clk, vdd / 2, +1, (pd.edge_ns(n, tck * 1e9) - 1) * 1e-9) for n in range(len(cycles) + 1)]
-    if any(e is None for e in edges[:-1]):
+    if any(e is None or abs(e - pd.edge_ns(n, tck * 1e9) * 1e-9) > 1e-9 for n, e in enumerate(edges[:-1])):
         raise Missing("CLK misses a rising edge")
     falls = [first(t, clk, vdd / 2, -1, edges[n]) for n in range(len(cycles))]
 
@@ -61,8 +62,13 @@ def analyse(w):
         when = pd.edge_ns(n + 1, tck * 1e9) * 1e-9 - pd.COMPARE_NS * 1e-9
         for j in range(pd.BITS):
             want = cyc.expect >> j & 1
-            v = at(t, rd[j], when)
-            right = v > 0.8 * vdd if want else v < 0.2 * vdd
+            if cyc.re:
+                v = at(t, rd[j], when)
+                right = v > 0.8 * vdd if want else v < 0.2 * vdd
+            else:
+                # RE low: RD holds its word through the whole cycle (DR3), not only at the compare.
+                held = rd[j][(t >= edges[n]) & (t <= when)]
+                right = held.min() > 0.8 * vdd if want else held.max() < 0.2 * vdd
             checked += 1
             errors += not right
             if cyc.read_row is not None:
@@ -95,13 +101,18 @@ def analyse(w):
                         "step_rwl_so_ns": (so - rwl) * 1e9, "step_so_rd_ns": (rd_t - so) * 1e9}
 
     # Windows (DR2, DR6; the read latches open only after RWL and RLE are closed).
-    gaps = {k: [] for k in ("pre_rwl", "rle_pre", "rwl_wwl", "wwl_release", "wwl_waddr", "rwl_raddr")}
+    gaps = {k: [] for k in ("pre_rwl", "rle_pre", "rwl_wwl", "wwl_release", "wwl_waddr", "rlatch")}
     pre_b, rle, wend = node("pre_b"), node("rle"), node("wend")
     waq = [node(f"waq{i}") for i in range(4)] + [node(f"wdq{k}") for k in range(pd.BITS)]
     raq = [node(f"raq{i}") for i in range(4)]
+    re_l, clk_b = node("xlogic.re_l"), node("xlogic.clk_b")
     for n, cyc in enumerate(cycles):
         e, f, nxt = edges[n], falls[n], edges[n + 1] or t[-1]
         rwl_closed = None
+        # What must be closed before the read latches pass the next cycle's RA or RE (second review, case
+        # 1): RLE's clock term (clk_b, which gates REN and RLE) in every cycle, and in a read also the
+        # read's RWL and RLE.
+        closed = [first(t, clk_b, lvl(0.1), -1, f - 0.2e-9)]
         if cyc.re:
             rwl = node(f"rwl{cyc.ra}")
             pre_up = first(t, pre_b, lvl(0.9), +1, e - 0.2e-9)
@@ -113,12 +124,15 @@ def analyse(w):
             if rle_closed is not None and pre_down is not None:
                 gaps["rle_pre"].append(pre_down - rle_closed)
             rwl_closed = first(t, rwl, lvl(0.1), -1, f)
-            # The read latches pass a new RA (when the next cycle's RA differs) only after RWL and RLE closed.
-            if n + 1 < len(cycles) and cycles[n + 1].ra != cyc.ra:
-                changed = [x for i in range(4) if (cycles[n + 1].ra ^ cyc.ra) >> i & 1
-                           for x in [first(t, raq[i], vdd / 2, 0, e + 0.05e-9)] if x is not None]
-                if changed and rwl_closed is not None and rle_closed is not None:
-                    gaps["rwl_raddr"].append(min(changed) - max(rwl_closed, rle_closed))
+            closed += [rwl_closed, rle_closed]
+        if n + 1 < len(cycles):
+            moving = [raq[i] for i in range(4) if (cycles[n + 1].ra ^ cyc.ra) >> i & 1]
+            moving += [re_l] if cycles[n + 1].re != cyc.re else []
+            changed = [x for q in moving for x in [first(t, q, vdd / 2, 0, e + 0.05e-9)] if x is not None]
+            if moving and None not in closed and len(changed) == len(moving):
+                gaps["rlatch"].append(min(changed) - max(closed))
+            elif moving:
+                raise Missing(f"cycle {n}: a read latch output or a closing edge was not found")
         if cyc.we:
             wwl = node(f"wwl{cyc.wa}")
             wwl_open = first(t, wwl, lvl(0.1), +1, f)

@@ -29,6 +29,8 @@ def read(path):
         elif key == "variables":
             for _ in range(count or 0):
                 end = data.find(b"\n", pos)
+                if end < 0:
+                    raise RawError(f"{path}: the variable list ends early")
                 fields = data[pos:end].decode("latin-1").split()
                 pos = end + 1
                 if len(fields) < 3:
@@ -39,14 +41,24 @@ def read(path):
     if not names or points is None or "complex" in flags:
         raise RawError(f"{path}: not a real-valued raw file with variables and points")
     if key == "binary":
-        values = np.frombuffer(data, dtype="<f8", count=points * count, offset=pos)
-        if values.size != points * count:
-            raise RawError(f"{path}: {values.size} values, expected {points * count}")
-        table = values.reshape(points, count)
+        # A truncated file holds fewer bytes than the header promises (np.frombuffer would raise ValueError).
+        if (len(data) - pos) // 8 < points * count:
+            raise RawError(f"{path}: {(len(data) - pos) // 8} values, expected {points * count}")
+        table = np.frombuffer(data, dtype="<f8", count=points * count, offset=pos).reshape(points, count)
     else:
-        words = data[pos:].decode("latin-1").split()
+        text = data[pos:].decode("latin-1")
+        words = text.split()
+        need = points * (count + 1)
         # Each point: its index, then one value per variable.
-        if len(words) < points * (count + 1):
-            raise RawError(f"{path}: {len(words)} words, expected {points * (count + 1)}")
-        table = np.array([float(w) for i, w in enumerate(words[:points * (count + 1)]) if i % (count + 1)]).reshape(points, count)
+        if len(words) < need:
+            raise RawError(f"{path}: {len(words)} words, expected {need}")
+        # A file cut inside its last number still has all its words: ngspice ends every value with a newline.
+        if len(words) == need and not text[-1:].isspace():
+            raise RawError(f"{path}: the data end inside a number")
+        if any(words[k * (count + 1)] != str(k) for k in range(points)):
+            raise RawError(f"{path}: point indices out of step with {count} variables")
+        try:
+            table = np.array([float(w) for i, w in enumerate(words[:need]) if i % (count + 1)]).reshape(points, count)
+        except ValueError as error:
+            raise RawError(f"{path}: {error}") from None
     return {name: table[:, k].copy() for k, name in enumerate(names)}

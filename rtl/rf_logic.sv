@@ -34,7 +34,7 @@ module rf_logic (
   logic clk_d;    // CLK delayed by t_d (about 0.6 ns)
   logic clk_w;    // CLK_D delayed by t_w (write word-line pulse, about 0.8 ns)
   logic clk_e;    // CLK_W delayed by t_e (driver hold after WEN, about 0.4 ns)
-  logic dly_d1, dly_w1, dly_w2, dly_e1;  // delay-chain midpoints
+  logic dly_d1, dly_w1, dly_w2, dly_e1, dly_e2;  // delay-chain midpoints
   logic pre_n;    // !(CLK | CLK_D), drives the PRE_B inverter
   logic lg;       // read-latch gate and write window: !CLK & !CLK_D
   logic re_l;     // latched read enable
@@ -54,17 +54,21 @@ module rf_logic (
   (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_dw0 (.A(clk_d),  .X(dly_w1));
   (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_dw1 (.A(dly_w1), .X(dly_w2));
   (* keep *) sky130_fd_sc_hd__clkdlybuf4s25_1 u_dw2 (.A(dly_w2), .X(clk_w));
-  // t_e: the drivers hold the bitlines until the write word line is below 10 % (DR2).
+  // t_e: the drivers hold the bitlines until the write word line is below 10 % (DR2). Two cells
+  // (about 0.45 ns) released the bitlines 0.2 ns before WWL was below 10 % at tt (the WL fall takes
+  // about 0.8 ns from WEN): three cells, with the faster WL fall of rf_predec and rf_wlnor.
   (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_de0 (.A(clk_w),  .X(dly_e1));
-  (* keep *) sky130_fd_sc_hd__clkdlybuf4s25_1 u_de1 (.A(dly_e1), .X(clk_e));
+  (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_de1 (.A(dly_e1), .X(dly_e2));
+  (* keep *) sky130_fd_sc_hd__clkdlybuf4s25_1 u_de2 (.A(dly_e2), .X(clk_e));
 
   // Read phase: one gate after the clock buffer.
   (* keep *) sky130_fd_sc_hd__and2_2 u_ren (.A(clk_b), .B(re_l), .X(REN));    // 20 fF: rf_dec EN
   (* keep *) sky130_fd_sc_hd__and2_4 u_rle (.A(clk_b), .B(re_l), .X(RLE));    // 16 latch enables, ~80 fF
   // PRE_B must reach 90 % before the read word line leaves 10 %, though it drives 100 fF and REN
   // only 20 fF: it skips the clock buffer (NOR on the CLK pin) and ends in a strong inverter.
-  (* keep *) sky130_fd_sc_hd__nor2_4    u_pre (.A(CLK), .B(clk_d), .Y(pre_n));
-  (* keep *) sky130_fd_sc_hd__clkinv_8  u_prd (.A(pre_n), .Y(PRE_B));         // 16 precharge gates, ~100 fF
+  // nor2_4 and clkinv_8 left 0.096 ns at tt 85 C (the window needs 0.1 ns): nor2_8 and clkinv_16.
+  (* keep *) sky130_fd_sc_hd__nor2_8    u_pre (.A(CLK), .B(clk_d), .Y(pre_n));
+  (* keep *) sky130_fd_sc_hd__clkinv_16 u_prd (.A(pre_n), .Y(PRE_B));         // 16 precharge gates, ~100 fF
 
   // Low phase after CLK_D has fallen: read latches open, write window.
   (* keep *) sky130_fd_sc_hd__nor2_2 u_lg  (.A(clk_b), .B(clk_d), .Y(lg));     // 5 latch gates, 2 AND3

@@ -1,0 +1,53 @@
+# Theta-port design notes
+
+Each design failure met while building the macro: what was seen, its cause, and the fix. Figures name
+the run that made them (command, corner, date). Where the plan was changed, the reason is given here.
+
+## Failures and fixes
+
+### Read row and decoders (first cut)
+
+- **PMOS leakage in standby.** The first cut of `rf_rcol`, `rf_predec` and `rf_wlnor` used L = 0.15 um
+  PMOS. At ff 85 C such a device leaks about 57 nA per um of width against about 0.13 nA/um at
+  L = 0.2 um (block decks `tests/cases/blocks/rcol_standby_ff.sp`, `dec_standby_ff.sp`, ngspice 45,
+  2026-12-25), so the wide NOR and driver PMOS alone would have taken several uA of the 15 uA standby
+  row. Fix: every PMOS that is off in standby at L = 0.2 um; only the precharge PMOS, which is on in
+  standby, keeps L = 0.15 um. Decoder standby after the fix: 5.3 nA (`dec_standby_ff.sp`, ff 1.98 V
+  85 C, 2026-12-25).
+- **RD latch as a transmission gate.** A pass-gate latch between the sense inverter and the RD driver
+  loaded the sense output and let the driver's gate float for a moment at RLE's edges. Fix: a clocked
+  inverter (RLE at the rail end of the stacks, SO nearest the output) and a clocked feedback inverter
+  from RD that is off while RLE is high, so the open latch never fights itself.
+- **Slow NOR rise in the word-line decoder at ss.** The series PMOS of `rf_wlnor`'s NOR2 set the WL
+  rise at ss -40 C bounced. Fix: the NOR PMOS widened to 4 um (L = 0.2 um); decoder EN to WL 90 %
+  0.88 ns rise at ss -40 C bounced, 0.41 ns at tt (`tests/cases/blocks/dec_delay_ss.sp`,
+  `dec_delay_tt.sp`, 2026-12-25). The 0.8 ns budget step is still exceeded at ss by 0.08 ns; the whole
+  access at ss is what the `read_access` row judges.
+
+### Logic
+
+- **Kit delay cell that ngspice cannot simulate at ss -40 C.** `sky130_fd_sc_hd__dlygate4sd3_1` holds a
+  pfet_01v8_hvt of W 0.42, L 0.5 whose ss model bin fails ngspice's parameter check at -40 C. Fix: the
+  phase generator's delays are `clkdlybuf4s50_1` and `clkdlybuf4s25_1` cells.
+
+### Whole macro (the `pattern` bench at tt 85 C, run folder of `signoff sim signoff/theta_port.toml pattern --corner tt`, 2026-12-25)
+
+- **Bitlines released while the write word line was still open (DR2).** With WEND outlasting WEN by
+  two delay cells (about 0.45 ns), the drivers released WBL/WBLB 0.21 ns *before* WWL fell below 10 %
+  (gap_wwl_release_ns = -0.21), so the cell just written saw a 6T read. Cause: the word line's fall
+  took 0.78 ns from WEN at 50 %, against 0.18 ns for its rise: the predecoder's EN pull-up PMOS
+  (1 um) charged four NOR inputs, and the WL driver's NMOS (2.5 um) was a fifth the strength of its
+  12 um PMOS. Fix: EN pull-up PMOS 3 um in `rf_predec`, WL driver NMOS 5 um and its first stage PMOS
+  3.4 um in `rf_wlnor`, and a third delay cell in the WEND chain.
+- **Precharge still on when RWL opened.** PRE_B reached 90 % only 0.096 ns before the read RWL
+  reached 10 % (the window asks 0.1 ns). Cause: PRE_B drives 16 precharge gates (about 100 fF) from a
+  nor2_4 and a clkinv_8. Fix: nor2_8 and clkinv_16; the access path is not slowed.
+
+## Run times (DR7)
+
+- ngspice's subcircuit expansion of this macro (about 3,500 kit devices) takes about 11 s under
+  signoff's start-up file (`ngbehavior=hsa`); without it (a plain `ngspice -b` on a copy of the run
+  folder with no `.spiceinit`), the same deck took 330 s to expand, since each device's binned model
+  cards are then kept for every instance. Run the benches through `signoff sim`, or copy the run
+  folder's `spice/.spiceinit` beside a deck run by hand.
+- One `pattern` run at tt (51 cycles of 10 ns): see the table below.
