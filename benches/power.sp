@@ -132,7 +132,7 @@ Crd15 rd15 0 20f
 + v(xdut.xcore.xc15_12.q)=0 v(xdut.xcore.xc15_12.qb)={vdd} v(xdut.xcore.xc15_13.q)={vdd} v(xdut.xcore.xc15_13.qb)=0 v(xdut.xcore.xc15_14.q)=0 v(xdut.xcore.xc15_14.qb)={vdd} v(xdut.xcore.xc15_15.q)={vdd} v(xdut.xcore.xc15_15.qb)=0
 .save i(Vvdd) v(clk) v(rd0) v(rd1) v(xdut.wwl0) v(xdut.wwl15) v(xdut.rwl0) v(xdut.rwl14)
 + v(xdut.xcore.xc0_0.q) v(xdut.xcore.xc7_0.q) v(xdut.xcore.xc15_0.q)
-.tran 50p {17.5*tck} uic
+.tran 0.2n {17.5*tck} uic
 .meas tran iavg avg i(Vvdd) from={1.5*tck-0.3e-9} to={17.5*tck-0.3e-9}
 .meas tran iavg1 avg i(Vvdd) from={1.5*tck-0.3e-9} to={9.5*tck-0.3e-9}
 .meas tran iavg2 avg i(Vvdd) from={9.5*tck-0.3e-9} to={17.5*tck-0.3e-9}

@@ -7,11 +7,17 @@
 //     PRE_B = CLK | CLK_D               precharge off at CLK rise, on t_d after CLK fall
 //     REN   = CLK & RE_L                read word-line enable, one gate after the clock buffer
 //     RLE   = CLK & RE_L                RD latch enable, its own gate (it drives 16 latch enables)
-//     WEN   = WE_Q & LG & CLK_W         write word-line pulse, t_w wide, starts t_d after CLK fall
-//     WEND  = WE_Q & LG & CLK_E         bitline-driver enable, outlasts WEN by t_e (DR2)
-//   CLK_D, CLK_W, CLK_E are CLK delayed by t_d, t_d + t_w, t_d + t_w + t_e through kit delay cells.
+//     LG    = !CLK & !CLK_D             read latches open; the write window starts
+//     WEN   = WE_Q & LG & !LG_W         write word-line pulse: from LG's rise to LG_W's, t_w
+//     WEND  = WE_Q & LG & !LG_E         bitline-driver enable: outlasts WEN by t_e (DR2)
+//   CLK_D is CLK delayed by t_d. LG_W = LG & (LG delayed by t_w) and LG_E = LG & (LG_W delayed by t_e):
+//   the write pulse is timed from LG's rise alone, in the low phase, and ends at once when LG falls.
+//   (Delaying CLK itself, rise and fall, through the whole chain failed at ss -40 C: the rising edge
+//   crossed the chain under the read phase's bounce, 2.3 ns a delay cell at 1.32 V against 0.64 ns at
+//   1.62 V, reached the write gates after the low phase had begun and swallowed the write pulse.)
 // Every cell whose structure sets a window is instantiated by hand and kept; synthesis maps the
-// flops and latches. Delays quoted are ngspice at tt, 1.8 V, 27 C (tests/cases/logic/logic_tt.sp).
+// flops and latches. Delays quoted are ngspice at tt, 1.8 V, 27 C (tests/cases/logic/logic_tt.sp)
+// unless a corner is named.
 module rf_logic (
   input  logic        CLK,
   input  logic        WE,
@@ -32,9 +38,11 @@ module rf_logic (
   logic clk_b;    // buffered clock for the phase gates (REN, RLE, PRE_B, LG) and the delay chain
   logic clk_f;    // flop clock, its own buffer so the flops' load stays off the REN path
   logic clk_d;    // CLK delayed by t_d (about 0.6 ns)
-  logic clk_w;    // CLK_D delayed by t_w (write word-line pulse, about 0.8 ns)
-  logic clk_e;    // CLK_W delayed by t_e (driver hold after WEN, about 0.4 ns)
   logic dly_d1, dly_w1, dly_w2, dly_e1, dly_e2;  // delay-chain midpoints
+  logic lg_dw;    // LG delayed by t_w (write word-line pulse, about 0.8 ns)
+  logic lg_w;     // LG & LG_DW: ends WEN; falls one gate after LG
+  logic lg_de;    // LG_W delayed by t_e (driver hold after WEN, about 0.4 ns)
+  logic lg_e;     // LG & LG_DE: ends WEND; falls one gate after LG
   logic pre_n;    // !(CLK | CLK_D), drives the PRE_B inverter
   logic lg;       // read-latch gate and write window: !CLK & !CLK_D
   logic re_l;     // latched read enable
@@ -48,18 +56,24 @@ module rf_logic (
   // t_d: must exceed the read word line's closing (REN fall through the decoder, about 0.3 ns).
   // Delay cells are clkdlybuf4s*: the kit's dlygate4sd3_1 holds a pfet_01v8_hvt (W 0.42, L 0.5)
   // whose ss model bin fails ngspice's parameter check at -40 C, so it cannot be simulated there.
+  // CLK_D rises under the read phase's bounce (about 3.1 ns at ss -40 C) and must be high before CLK
+  // falls, or LG would open at CLK fall: met at the 10 ns cycle; at 5 ns only at tt and faster.
   (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_dd0 (.A(clk_b),  .X(dly_d1));
   (* keep *) sky130_fd_sc_hd__clkdlybuf4s25_1 u_dd1 (.A(dly_d1), .X(clk_d));
-  // t_w: write word-line pulse width.
-  (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_dw0 (.A(clk_d),  .X(dly_w1));
+  // t_w: write word-line pulse width, from LG's rise. The chain's outputs fall t_w after LG falls (at
+  // CLK rise, under the bounce: about 5.4 ns at ss -40 C); they must be low again before LG's next rise
+  // (half a cycle and t_d later), or the next write pulse is lost.
+  (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_dw0 (.A(lg),     .X(dly_w1));
   (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_dw1 (.A(dly_w1), .X(dly_w2));
-  (* keep *) sky130_fd_sc_hd__clkdlybuf4s25_1 u_dw2 (.A(dly_w2), .X(clk_w));
+  (* keep *) sky130_fd_sc_hd__clkdlybuf4s25_1 u_dw2 (.A(dly_w2), .X(lg_dw));
+  (* keep *) sky130_fd_sc_hd__and2_1          u_lgw (.A(lg), .B(lg_dw), .X(lg_w));
   // t_e: the drivers hold the bitlines until the write word line is below 10 % (DR2). Two cells
   // (about 0.45 ns) released the bitlines 0.2 ns before WWL was below 10 % at tt (the WL fall takes
   // about 0.8 ns from WEN): three cells, with the faster WL fall of rf_predec and rf_wlnor.
-  (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_de0 (.A(clk_w),  .X(dly_e1));
+  (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_de0 (.A(lg_w),   .X(dly_e1));
   (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_de1 (.A(dly_e1), .X(dly_e2));
-  (* keep *) sky130_fd_sc_hd__clkdlybuf4s25_1 u_de2 (.A(dly_e2), .X(clk_e));
+  (* keep *) sky130_fd_sc_hd__clkdlybuf4s25_1 u_de2 (.A(dly_e2), .X(lg_de));
+  (* keep *) sky130_fd_sc_hd__and2_1          u_lge (.A(lg), .B(lg_de), .X(lg_e));
 
   // Read phase: one gate after the clock buffer.
   (* keep *) sky130_fd_sc_hd__and2_2 u_ren (.A(clk_b), .B(re_l), .X(REN));    // 20 fF: rf_dec EN
@@ -71,9 +85,9 @@ module rf_logic (
   (* keep *) sky130_fd_sc_hd__clkinv_16 u_prd (.A(pre_n), .Y(PRE_B));         // 16 precharge gates, ~100 fF
 
   // Low phase after CLK_D has fallen: read latches open, write window.
-  (* keep *) sky130_fd_sc_hd__nor2_2 u_lg  (.A(clk_b), .B(clk_d), .Y(lg));     // 5 latch gates, 2 AND3
-  (* keep *) sky130_fd_sc_hd__and3_2 u_wen  (.A(we_q), .B(lg), .C(clk_w), .X(WEN));   // 20 fF: rf_dec EN
-  (* keep *) sky130_fd_sc_hd__and3_4 u_wend (.A(we_q), .B(lg), .C(clk_e), .X(WEND));  // 16 rf_wdrv, ~60 fF
+  (* keep *) sky130_fd_sc_hd__nor2_4 u_lg  (.A(clk_b), .B(clk_d), .Y(lg));     // 5 latch gates, 2 AND3, 2 AND2, a delay cell
+  (* keep *) sky130_fd_sc_hd__and3b_2 u_wen  (.A_N(lg_w), .B(we_q), .C(lg), .X(WEN));   // 20 fF: rf_dec EN
+  (* keep *) sky130_fd_sc_hd__and3b_4 u_wend (.A_N(lg_e), .B(we_q), .C(lg), .X(WEND));  // 16 rf_wdrv, ~60 fF
 
   // Read address and enable latches (kit dlxtp via synthesis).
   always_latch begin

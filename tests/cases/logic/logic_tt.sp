@@ -69,8 +69,8 @@ cwd15 WDQ15 0 5f
 .meas tran clk_rle_10 trig v(CLK) val=h rise=1 td=11n targ v(RLE) val=h rise=1 td=11n
 .meas tran clk_preb_10 trig v(CLK) val=h rise=1 td=11n targ v(PRE_B) val=h rise=1 td=11n
 .meas tran t_d_10 trig v(CLK) val=h fall=1 td=16n targ v(xl.clk_d) val=h fall=1 td=16n
-.meas tran t_w_10 trig v(xl.clk_d) val=h fall=1 td=16n targ v(xl.clk_w) val=h fall=1 td=16n
-.meas tran t_e_10 trig v(xl.clk_w) val=h fall=1 td=16n targ v(xl.clk_e) val=h fall=1 td=16n
+.meas tran t_w_10 trig v(xl.lg) val=h rise=1 td=16n targ v(xl.lg_dw) val=h rise=1 td=16n
+.meas tran t_e_10 trig v(xl.lg_w) val=h rise=1 td=16n targ v(xl.lg_de) val=h rise=1 td=16n
 .meas tran t_d_rise_10 trig v(CLK) val=h rise=1 td=11n targ v(xl.clk_d) val=h rise=1 td=11n
 .meas tran clk_wend_10 trig v(CLK) val=h fall=1 td=16n targ v(WEND) val=h fall=1 td=16n
 .meas tran wen_width_10 trig v(WEN) val=h rise=1 td=16n targ v(WEN) val=h fall=1 td=16n
@@ -99,8 +99,8 @@ cwd15 WDQ15 0 5f
 * T = 5 ns, the cycle rising at 47.05 ns (falling at 49.55, next rise 52.05).
 .meas tran clk_ren_5 trig v(CLK) val=h rise=1 td=46n targ v(REN) val=h rise=1 td=46n
 .meas tran t_d_5 trig v(CLK) val=h fall=1 td=49n targ v(xl.clk_d) val=h fall=1 td=49n
-.meas tran t_w_5 trig v(xl.clk_d) val=h fall=1 td=49n targ v(xl.clk_w) val=h fall=1 td=49n
-.meas tran t_e_5 trig v(xl.clk_w) val=h fall=1 td=49n targ v(xl.clk_e) val=h fall=1 td=49n
+.meas tran t_w_5 trig v(xl.lg) val=h rise=1 td=49n targ v(xl.lg_dw) val=h rise=1 td=49n
+.meas tran t_e_5 trig v(xl.lg_w) val=h rise=1 td=49n targ v(xl.lg_de) val=h rise=1 td=49n
 .meas tran clk_wend_5 trig v(CLK) val=h fall=1 td=49n targ v(WEND) val=h fall=1 td=49n
 .meas tran wen_width_5 trig v(WEN) val=h rise=1 td=49n targ v(WEN) val=h fall=1 td=49n
 .meas tran wend_width_5 trig v(WEND) val=h rise=1 td=49n targ v(WEND) val=h fall=1 td=49n
