@@ -132,15 +132,30 @@ Crd15 rd15 0 20f
 + v(xdut.xcore.xc15_12.q)=0 v(xdut.xcore.xc15_12.qb)={vdd} v(xdut.xcore.xc15_13.q)={vdd} v(xdut.xcore.xc15_13.qb)=0 v(xdut.xcore.xc15_14.q)=0 v(xdut.xcore.xc15_14.qb)={vdd} v(xdut.xcore.xc15_15.q)={vdd} v(xdut.xcore.xc15_15.qb)=0
 .save i(Vvdd) v(clk) v(rd0) v(rd1) v(xdut.wwl0) v(xdut.wwl15) v(xdut.rwl0) v(xdut.rwl14)
 + v(xdut.xcore.xc0_0.q) v(xdut.xcore.xc7_0.q) v(xdut.xcore.xc15_0.q)
+* The supply's energy over the 16 whole cycles of edges 1-16 (from 0.3 ns before edge 1 to 0.3 ns before
+* edge 17), and over their first and second halves. The control language takes no parameters: the times
+* are those of tck = 10 ns, and the bench fails (quit 1) if the run's cycle is another.
+Vtck_ref tck_ref 0 {tck_ns}
+.save v(vdd_m) v(tck_ref)
 .tran 0.2n {17.5*tck} uic
-.meas tran iavg avg i(Vvdd) from={1.5*tck-0.3e-9} to={17.5*tck-0.3e-9}
-.meas tran iavg1 avg i(Vvdd) from={1.5*tck-0.3e-9} to={9.5*tck-0.3e-9}
-.meas tran iavg2 avg i(Vvdd) from={9.5*tck-0.3e-9} to={17.5*tck-0.3e-9}
-.meas tran avg_mw param='-iavg*vdd*1e3'
-.meas tran avg_first8_mw param='-iavg1*vdd*1e3'
-.meas tran avg_last8_mw param='-iavg2*vdd*1e3'
+
 .control
 run
 write power.raw
+meas tran tck_now find v(tck_ref) at=1n
+if abs(tck_now - 10) > 1e-6
+  echo "power: the measure windows are written for a 10 ns cycle, not $&tck_now ns"
+  quit 1
+end
+meas tran vsup find v(vdd_m) at=1n
+meas tran iavg avg i(Vvdd) from=14.7n to=174.7n
+meas tran iavg1 avg i(Vvdd) from=14.7n to=94.7n
+meas tran iavg2 avg i(Vvdd) from=94.7n to=174.7n
+let avg_mw = -iavg * vsup * 1e3
+let avg_first8_mw = -iavg1 * vsup * 1e3
+let avg_last8_mw = -iavg2 * vsup * 1e3
+echo "avg_mw = $&avg_mw"
+echo "avg_first8_mw = $&avg_first8_mw"
+echo "avg_last8_mw = $&avg_last8_mw"
 .endc
 .end

@@ -43,6 +43,20 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   reached 10 % (the window asks 0.1 ns). Cause: PRE_B drives 16 precharge gates (about 100 fF) from a
   nor2_4 and a clkinv_8. Fix: nor2_8 and clkinv_16; the access path is not slowed.
 
+- **Write pulse swallowed at ss -40 C under the bounce.** `make sim CORNER=ss` (ss, 1.62 V, -40 C,
+  2026-12-25, run folder of `signoff sim signoff/theta_port.toml pattern --corner ss --at temp=-40`)
+  read 276 of 560 bits wrong: every bit that should read 1 read 0 (access_one_ns = 10, a whole cycle),
+  because no write had taken place. WEN opened WWL for only about 0.5 ns, and WEND rose 0.7 ns after WWL
+  had closed, to 1.1 V. Cause: WEN and WEND were timed by CLK delayed, both edges, through chains of
+  five and eight kit delay cells; the rising edge crossed the chains during the read phase, under the
+  bounce (1.32 V across the rails), where a `clkdlybuf4s50_1` takes 2.29 ns against 0.64 ns at 1.62 V
+  (ss -40 C, a three-cell deck run by hand, 2026-12-25), so it reached the write gates well inside the
+  low phase. Fix: the write pulse is timed from LG (the read-latch gate, !CLK & !CLK_D) alone, in the
+  low phase: LG_W = LG & (LG delayed by t_w) ends WEN, LG_E = LG & (LG_W delayed by t_e) ends WEND, and
+  both fall one gate after LG at CLK rise. `tests/cases/logic/logic_ss_bounce.sp` (ss -40 C, bounce,
+  ngspice 45, 2026-12-25): t_d 1.31 ns, WEN 1.66 ns wide, WEND 3.25 ns wide (cut by the next CLK rise,
+  1.5 ns after WEN has fallen); at tt (`logic_tt.sp`): WEN 0.99 ns, WEND 1.91 ns.
+
 ## Run times (DR7)
 
 - ngspice's subcircuit expansion of this macro (about 3,500 kit devices) takes about 11 s under
