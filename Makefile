@@ -25,6 +25,10 @@ TCK ?= 10
 BLOCK ?= cell
 SEEDS ?= 30
 PYTHON ?= python3
+# Cores for `signoff run`: all of them, but no more than memory allows (one macro transient holds about
+# 3 GB: `pattern` at tt, 2026-12-25).
+JOBS ?= $(shell n=$$(nproc); m=$$(awk '/MemAvailable/ {print int($$2 / 3500000)}' /proc/meminfo); \
+          [ "$$m" -lt 1 ] && m=1; [ "$$m" -lt "$$n" ] && n=$$m; echo $$n)
 SCHEMATICS := $(wildcard cells/rf_*.sch)
 REBUILT := build/rebuilt
 
@@ -70,7 +74,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG) | tee build/signoff.log; \
+	mkdir -p build; signoff run -j $(JOBS) $(CONFIG) | tee build/signoff.log; \
 	  last=$$(tail -n 1 build/signoff.log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make signoff: $$last" >&2; exit 1;; esac
 

@@ -21,7 +21,9 @@ is a measured window: `pattern` prints ``gap_rlatch_ns``, from the last of RWL b
 and the clock term of REN and RLE closing, to the first read-latch output that changes, in every cycle
 where RA or RE changes (the project row ``gap_rlatch``, 0.1 ns or more at every corner). In `pattern`
 the inputs change 0.5 ns after CLK rise and RD is compared 0.1 ns before the next rise; in the RE-low
-cycle RD must hold its word over the whole cycle.
+cycle RD must hold its word over the whole cycle. Measured in the sign-off run of 2026-12-25 13:18 UTC
+(README, section Results): the smallest ``gap_rlatch_ns`` is 0.256 ns (ff, -40 C) over every corner at
+-40 and 85 C, and no bit is read wrong at any of them.
 
 Case 2: inverses written into other rows leave cells unchanged
 --------------------------------------------------------------
@@ -42,4 +44,5 @@ reading downwards while the inverses are written, and upwards while the words ar
 write alias and no read alias unseen. The words were also changed so that no inverse equals another
 row's word (with rotated copies of the address alone, the inverse of W(r) was W(15-r), so a stray write of
 an inverse could land on a row already holding that value). These properties are checked without
-simulation by ``tests/test_pattern_def.py``.
+simulation by ``tests/test_pattern_def.py``; ``cells_read_both`` is 256 at every corner at -40 and 85 C in
+the same sign-off run.

@@ -14,7 +14,6 @@ as `name = number` lines:
 Levels in % follow the bounced rails: a fraction of the swing between v(vss_b) and v(vdd_b) at that time.
 """
 
-import os
 import pathlib
 import sys
 
@@ -22,7 +21,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import pattern_def as pd  # noqa: E402
-import rawfile  # noqa: E402
+import post  # noqa: E402
 from waves import first, last, at, rail_level  # noqa: E402
 
 
@@ -153,15 +152,7 @@ def analyse(w):
 
 
 def main(argv):
-    folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = analyse(rawfile.read(folder / "pattern.raw"))
-    except (OSError, rawfile.RawError, Missing) as error:
-        print(f"pattern.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main(argv, "pattern.raw", analyse, (Missing,))
 
 
 if __name__ == "__main__":

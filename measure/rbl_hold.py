@@ -20,14 +20,13 @@ or found twice, the rails leave the replicas' range, or a cell does not hold the
 at 0, rows 1-15 at 1, in every column, through both evaluation windows).
 """
 
-import os
 import pathlib
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import rawfile  # noqa: E402
+import post  # noqa: E402
 from waves import crossings, rail_level  # noqa: E402
 
 ROWS = COLUMNS = 16
@@ -133,15 +132,7 @@ def analyse(w):
 
 
 def main(argv):
-    folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = analyse(rawfile.read(folder / "rbl_hold.raw"))
-    except (OSError, KeyError, ValueError, rawfile.RawError) as error:
-        print(f"rbl_hold.py: {error!r}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main(argv, "rbl_hold.raw", analyse, (KeyError, ValueError))
 
 
 if __name__ == "__main__":

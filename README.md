@@ -28,7 +28,42 @@ NAND-gated bitline drivers that hold the bitlines until the write word line has 
 
 ## Results
 
-RESULTS_TABLE
+Every row of the specification (binding and stretch) and the project's own rows, as `signoff run
+signoff/theta_port.toml` judged them in the run named below (its `spec/table.md`). "On the schematic":
+the drawn core is not built yet, so the rows are judged on the schematic netlists with estimated wire
+loads, not on an extracted layout as the specification asks for its pattern, access and held-high
+rows; that and the model stand in
+`signoff/pending`. The run's verdict: SIGNOFF OPEN (not signed off): everything that failed is listed in
+`signoff/pending`.
+
+Run: `make rebuilt signoff JOBS=5` on an 8-core machine, 2026-12-25 13:18 to 13:59 UTC, tree of commit
+5fa54db with the pending list and the Makefile's JOBS setting that the next commit adds (41 minutes
+wall). Temperatures are the corner's own unless the row names -40 and 85 C.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Bits read back wrong over the whole pattern, with supply and ground bounce | at most 0 | 0 | bits | tt temp=-40 | 0 | 0 | met on the schematic |
+| Bits read back and compared: 16 address-unique words and their 16 inverses | at least 512 | 560 | bits | tt temp=-40 | 560 | 560 | met on the schematic |
+| Read access, from the clock edge that starts evaluation to valid RD, worst over the pattern | at most 4 | 3.1634 | ns | ss temp=-40 | 2.3979 | 3.1634 | met on the schematic |
+| Hold SNM of the 8T cell, mean of 30 mismatch samples, at 1.62 V | at least 200 | 536.96 | mV | sf temp=-40 vdd=1.62, mean of 30 samples | 536.96 | 681.06 | met on the schematic |
+| Hold SNM sigma of 30 samples; no mean exceeds vdd/2 = 810 mV, so a larger sigma already fails the 4-sigma goal | at most 152 | 12.76 | mV | sf temp=85 vdd=1.62, sigma of 30 samples | 10.684 | 12.76 | met on the schematic |
+| Write trip of the 8T cell, mean of 30 mismatch samples, at 1.62 V | at least 200 | 511.44 | mV | fs temp=-40 vdd=1.62, mean of 30 samples | 511.44 | 722.02 | met on the schematic |
+| Write trip sigma of 30 samples; no trip exceeds vdd = 1620 mV, so a larger sigma already fails the 4-sigma goal | at most 355 | 31.634 | mV | fs temp=85 vdd=1.62, sigma of 30 samples | 30.101 | 31.634 | met on the schematic |
+| Held-high RBL above the sense trip point at the end of evaluation, 15 leaking read stacks, bounce | at least 150 | 796.65 | mV | ff | 796.65 | 796.65 | met on the schematic |
+| Supply current with the clock stopped and the bitlines precharged, logic included | at most 15 | 0.062534 | uA | ff | 0.062534 | 0.062534 | met on the schematic |
+| Average power at 100 MHz, a read and a write every cycle, logic included | at most 1 | 0.84658 | mW | tt | 0.84658 | 0.84658 | met on the schematic |
+| Model's read access time against the extracted macro at the same corner | at most 10 |  | % |  |  |  | not measured |
+| The pattern at 200 MHz (5 ns cycle) | at most 0 | 0 | bits | tt tck_ns=5 | 0 | 0 | met on the schematic (stretch) |
+| Standby current, stretch target | at most 5 | 0.062534 | uA | ff | 0.062534 | 0.062534 | met on the schematic (stretch) |
+| Bits read back wrong over the whole pattern at the typical corner, with bounce | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Cells read back both as 0 and as 1 by the pattern (second review, case 2) | at least 256 | 256 | cells | tt temp=-40 | 256 | 256 | met on the schematic |
+| PRE_B at 90 % before the read RWL at 10 % | at least 0.1 | 0.40143 | ns | ff temp=-40 | 0.40143 | 1.6763 | met on the schematic |
+| RD latch enable RLE below 10 % before PRE_B falls through 90 % | at least 0.1 | 0.37574 | ns | ff temp=-40 | 0.37574 | 0.89235 | met on the schematic |
+| RWL below 10 % before WWL opens past 10 % | at least 0.1 | 0.49935 | ns | ff temp=-40 | 0.49935 | 1.1394 | met on the schematic |
+| WWL below 10 % before the write drivers release their bitlines (WEND below 90 %), DR2 | at least 0.1 | 0.39298 | ns | ff temp=-40 | 0.39298 | 1.1418 | met on the schematic |
+| WWL below 10 % before a new write address, word or enable leaves the write flops | at least 0.1 | 1.8446 | ns | ss temp=-40 | 1.8446 | 3.4497 | met on the schematic |
+| RWL below 10 % and RLE closed before the read latches pass a new RA or RE (second review, case 1) | at least 0.1 | 0.25616 | ns | ff temp=-40 | 0.25616 | 0.66151 | met on the schematic |
+| Held-high RBL above the sense trip over the whole evaluation window, both bounce timings (DR9) | at least 150 | 789.34 | mV | ff | 789.34 | 789.34 | met on the schematic |
 
 ## Set-up and use
 
@@ -38,14 +73,18 @@ On a fresh machine with the tools below, from the project's root:
     make test       # installs the Python packages of requirements.txt, then runs every test and the sign-off
 
 `make sim` prints the pattern's figures (bit_errors, bits_checked, access_ns, each access step, each
-window's smallest gap). `make mc BLOCK=cell SEEDS=30` gives the cell's hold SNM and write trip under
-mismatch (CORNER, VDD and TEMP as above; 1.62 V unless VDD is given). `make layout`, `make pex-pattern`
-and `make model` stop with a message: the drawn core and the model are not built yet (see
-`signoff/pending`). `make netlists` regenerates every generated view in place.
+window's smallest gap); one run takes about 15 minutes on one core. `make mc BLOCK=cell SEEDS=30` gives
+the cell's hold SNM and write trip under mismatch, by default where the specification's rows hold them
+(every corner, -40 and 85 C, 1.62 V; CORNER, VDD and TEMP on the command line narrow it; about 4
+minutes). `make layout`, `make pex-pattern` and `make model` stop with a message: the drawn core and the
+model are not built yet (see `signoff/pending`). `make netlists` regenerates every generated view in
+place.
 
 `make test` is the project's test command (CI runs it through `.ci/run`): pytest on the measurement
 scripts and the logic's netlist writer, a rebuild of every generated view (xschem netlists, the logic's
-SPICE, the core's SPICE, the pattern's stimulus) for comparison, and `signoff run signoff/theta_port.toml`.
+SPICE, the core's SPICE, the pattern's stimulus) for comparison, and `signoff run signoff/theta_port.toml`
+on as many cores as memory allows (`JOBS=N` to choose). It runs every bench at every corner the rows
+name: about 13 macro transients of 15 minutes each, so allow about 100 minutes on 2 cores.
 
 **Tools the project needs:** ngspice 45, xschem, Yosys (with read_slang), Python 3.11 with the packages of
 `requirements.txt`, the SKY130 kit under `$PDK_ROOT` (sky130A), and `signoff`, the sign-off command that

@@ -3,6 +3,25 @@
 Each design failure met while building the macro: what was seen, its cause, and the fix. Figures name
 the run that made them (command, corner, date). Where the plan was changed, the reason is given here.
 
+## Changes to the plan
+
+- **Read latches** (the plan: open while CLK is low): open only while CLK and CLK_D are both low, so a new
+  RE or RA reaches the read decoder and RLE only after the read word line and the RD latch enable have
+  closed (second review, case 1; measured as `gap_rlatch_ns`).
+- **Write pulse**: timed from the read-latch gate LG (= !CLK & !CLK_D) through delay chains that reset one
+  gate after LG falls, not from CLK delayed through the chains (the failure at ss -40 C below).
+- **Pattern order** (the plan: row k read while its inverse goes into a row already read): each row is
+  rewritten with its own inverse while the next row is read, downwards, then with its word again while
+  the inverses are read, upwards (second review, case 2; `measure/pattern_def.py` gives the reason and
+  the DR5 argument).
+- **Access budget at ss -40 C**: measured 3.16 ns against the plan's 2.8 ns (limit 4.0 ns). The steps
+  (`signoff sim signoff/theta_port.toml pattern --corner ss --at vdd=1.62 --at temp=-40 --at tck_ns=10`,
+  the command of `make sim CORNER=ss`, with bounce, 2026-12-25 13:00 UTC): CLK pin to REN at 50 % 0.92 ns
+  (budget 0.6 ns for the clock buffer and the REN gate), REN to RWL at 90 % 1.19 ns (budget 0.8 ns),
+  RWL to the sense output at 50 % 0.68 ns (0.8 ns), sense output to RD at 50 % 0.37 ns (0.6 ns). The
+  kit's clock buffer and AND gate and the decoder at 1.32 V are slower than the plan guessed from
+  Liberty; the read row is faster.
+
 ## Failures and fixes
 
 ### Read row and decoders (first cut)
@@ -43,8 +62,9 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   reached 10 % (the window asks 0.1 ns). Cause: PRE_B drives 16 precharge gates (about 100 fF) from a
   nor2_4 and a clkinv_8. Fix: nor2_8 and clkinv_16; the access path is not slowed.
 
-- **Write pulse swallowed at ss -40 C under the bounce.** `make sim CORNER=ss` (ss, 1.62 V, -40 C,
-  2026-12-25, run folder of `signoff sim signoff/theta_port.toml pattern --corner ss --at temp=-40`)
+- **Write pulse swallowed at ss -40 C under the bounce.** `signoff sim signoff/theta_port.toml pattern
+  --corner ss --at vdd=1.62 --at temp=-40 --at tck_ns=10` (the command of `make sim CORNER=ss`,
+  2026-12-25 12:40 UTC)
   read 276 of 560 bits wrong: every bit that should read 1 read 0 (access_one_ns = 10, a whole cycle),
   because no write had taken place. WEN opened WWL for only about 0.5 ns, and WEND rose 0.7 ns after WWL
   had closed, to 1.1 V. Cause: WEN and WEND were timed by CLK delayed, both edges, through chains of
@@ -64,4 +84,30 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   folder with no `.spiceinit`), the same deck took 330 s to expand, since each device's binned model
   cards are then kept for every instance. Run the benches through `signoff sim`, or copy the run
   folder's `spice/.spiceinit` beside a deck run by hand.
-- One `pattern` run at tt (51 cycles of 10 ns): see the table below.
+- **One `pattern` run on one core**: 15 min 11 s wall, 906 s of CPU, 2.9 GB (`make sim`, tt 1.8 V 27 C,
+  2026-12-25 12:20 UTC, with one other ngspice run on the machine); 13 min 28 s at tt, 13 min 47 s at
+  ss -40 C, 12 min 19 s at ss 85 C and 13 min 7 s at ff 85 C (`signoff sim ... pattern --corner C
+  --at temp=T`, 2026-12-25 13:00 UTC, five runs at once on an 8-core machine). The plan's budget of
+  6 minutes is not met. The run takes 14,718 time points over 510 ns; ngspice's own account of the
+  first 40 ns (`rusage all`): 20,452 equations, 69 % of the time in device evaluation, 14 % in
+  factoring, 28 % of the time points rejected.
+- **Time-step control** (the first 220 ns of the tt pattern, compared with the whole tt run above at
+  every 90 % crossing of every saved node; ngspice run by hand in a copy of the run folder,
+  2026-12-25): trapezoidal with `trtol=1` (the sign-off's setting) is the reference; a 0.5 ns step
+  limit in place of 0.2 ns took as long (390 s) and moved crossings by up to 19 ps; Gear with
+  `trtol=1` took 539 s (14 ps); Gear with the default `trtol` took 254 s but moved WEND's edges by
+  96 ps, too much against windows of 100 ps. Earlier (first cut, 2026-12-25): the default `trtol=7`
+  with trapezoidal moved edges by 30 to 60 ps against a 20 ps step limit; `trtol=1` stayed within 7 ps.
+  So the sign-off keeps `trtol=1`, and the run time is what the 3,500 devices cost.
+- **One `cell_hold` run on one core**: 0.99 s wall, 0.76 s of CPU (`taskset -c 5 signoff sim
+  signoff/theta_port.toml cell_hold --corner tt --samples 0 --at temp=85 --at vdd=1.62`,
+  2026-12-25); the plan's budget is 3 s. The 600 mismatch runs of `make mc` took 3 min 52 s with two
+  commands at once (2026-12-25).
+- **CI total**: CI_TOTAL
+
+## Listed test misses
+
+- `tests/test_pattern_def.py::test_each_read_while_another_row_read_the_cycle_before_is_written[18]`
+  (xfail, not strict): cycle 18 writes row 15, which was read in cycle 16, not in cycle 17, the RE-low
+  cycle (DR3), which reads no row. The property that the pattern keeps, the row written is the row of the
+  last enabled read, is tested by `test_each_read_while_the_row_last_read_is_written` and passes.
