@@ -32,13 +32,12 @@ Every row of the specification (binding and stretch) and the project's own rows,
 signoff/theta_port.toml` judged them in the run named below (its `spec/table.md`). "On the schematic":
 the drawn core is not built yet, so the rows are judged on the schematic netlists with estimated wire
 loads, not on an extracted layout as the specification asks for its pattern, access and held-high
-rows; that and the model stand in
-`signoff/pending`. The run's verdict: SIGNOFF OPEN (not signed off): everything that failed is listed in
+rows; that and the model stand in `signoff/pending`. The run's verdict: SIGNOFF OPEN (not signed off): everything that failed is listed in
 `signoff/pending`.
 
-Run: `make rebuilt signoff JOBS=5` on an 8-core machine, 2026-12-25 13:18 to 13:59 UTC, tree of commit
-5fa54db with the pending list and the Makefile's JOBS setting that the next commit adds (41 minutes
-wall). Temperatures are the corner's own unless the row names -40 and 85 C.
+Run: `bash .ci/run` (which runs `make test`, and so `signoff run -j 2 signoff/theta_port.toml`) on a
+clean clone of commit d5bd472 with an empty HOME, held to 2 cores (`taskset -c 0,1`), 2026-12-25 14:02 to
+15:25 UTC: 83 minutes in all. Temperatures are the corner's own unless the row names -40 and 85 C.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -55,7 +54,7 @@ wall). Temperatures are the corner's own unless the row names -40 and 85 C.
 | Model's read access time against the extracted macro at the same corner | at most 10 |  | % |  |  |  | not measured |
 | The pattern at 200 MHz (5 ns cycle) | at most 0 | 0 | bits | tt tck_ns=5 | 0 | 0 | met on the schematic (stretch) |
 | Standby current, stretch target | at most 5 | 0.062534 | uA | ff | 0.062534 | 0.062534 | met on the schematic (stretch) |
-| Bits read back wrong over the whole pattern at the typical corner, with bounce | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Bits read back wrong over the whole pattern at the typical corner, with bounce | at most 0 | 0 | bits | tt temp=-40 | 0 | 0 | met on the schematic |
 | Cells read back both as 0 and as 1 by the pattern (second review, case 2) | at least 256 | 256 | cells | tt temp=-40 | 256 | 256 | met on the schematic |
 | PRE_B at 90 % before the read RWL at 10 % | at least 0.1 | 0.40143 | ns | ff temp=-40 | 0.40143 | 1.6763 | met on the schematic |
 | RD latch enable RLE below 10 % before PRE_B falls through 90 % | at least 0.1 | 0.37574 | ns | ff temp=-40 | 0.37574 | 0.89235 | met on the schematic |
@@ -84,7 +83,7 @@ place.
 scripts and the logic's netlist writer, a rebuild of every generated view (xschem netlists, the logic's
 SPICE, the core's SPICE, the pattern's stimulus) for comparison, and `signoff run signoff/theta_port.toml`
 on as many cores as memory allows (`JOBS=N` to choose). It runs every bench at every corner the rows
-name: about 13 macro transients of 15 minutes each, so allow about 100 minutes on 2 cores.
+name: 12 macro transients of 10 to 15 minutes each, 83 minutes in all on 2 cores (Results).
 
 **Tools the project needs:** ngspice 45, xschem, Yosys (with read_slang), Python 3.11 with the packages of
 `requirements.txt`, the SKY130 kit under `$PDK_ROOT` (sky130A), and `signoff`, the sign-off command that

@@ -103,7 +103,11 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   signoff/theta_port.toml cell_hold --corner tt --samples 0 --at temp=85 --at vdd=1.62`,
   2026-12-25); the plan's budget is 3 s. The 600 mismatch runs of `make mc` took 3 min 52 s with two
   commands at once (2026-12-25).
-- **CI total**: CI_TOTAL
+- **CI total**: 4,965 s (83 minutes) for `bash .ci/run` on a clean clone of commit d5bd472 with an
+  empty HOME, held to 2 cores (`taskset -c 0,1`), 2026-12-25 14:02 UTC: 12 macro transients (five
+  corners at -40 and 85 C, and tt with a 5 ns cycle), 600 mismatch runs, `rbl_hold`, `standby`, `power`,
+  pytest and the rebuilt views; SIGNOFF OPEN, exit 0. The limit is 120 minutes. `pattern_tt` is judged
+  on the tt runs at -40 and 85 C that binding row 1 makes anyway, which saves a thirteenth transient.
 
 ## Listed test misses
 
