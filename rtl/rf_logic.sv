@@ -37,11 +37,11 @@ module rf_logic (
 
   logic clk_b;    // buffered clock for the phase gates (REN, RLE, PRE_B, LG) and the delay chain
   logic clk_f;    // flop clock, its own buffer so the flops' load stays off the REN path
-  logic clk_d;    // CLK delayed by t_d (about 0.6 ns)
+  logic clk_d;    // CLK delayed by t_d (about 0.7 ns)
   logic dly_d1, dly_w1, dly_w2, dly_e1, dly_e2;  // delay-chain midpoints
-  logic lg_dw;    // LG delayed by t_w (write word-line pulse, about 0.8 ns)
+  logic lg_dw;    // LG delayed by t_w (write word-line pulse, about 0.9 ns)
   logic lg_w;     // LG & LG_DW: ends WEN; falls one gate after LG
-  logic lg_de;    // LG_W delayed by t_e (driver hold after WEN, about 0.4 ns)
+  logic lg_de;    // LG_W delayed by t_e (driver hold after WEN, about 0.9 ns)
   logic lg_e;     // LG & LG_DE: ends WEND; falls one gate after LG
   logic pre_n;    // !(CLK | CLK_D), drives the PRE_B inverter
   logic lg;       // read-latch gate and write window: !CLK & !CLK_D
