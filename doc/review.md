@@ -6,13 +6,13 @@ said so. Figures name their run; "the sign-off run" is the sign-off run of 2026-
 
 | finding | test or run | figure now | status |
 |---|---|---|---|
-| DR1 Read access at SS, -40 C, with bounce | `pattern` at ss 1.62 V, -40 C and 85 C (row `read_access`), printing `step_clk_ren_ns`, `step_ren_rwl_ns`, `step_rwl_so_ns`, `step_so_rd_ns` beside the plan's budget | access 3.163 ns at ss -40 C, 2.398 ns at ss 85 C (limit 4.0 ns). Steps at ss -40 C against the plan's budget: CLK to REN 0.917 ns (0.6 for buffer and gate), REN to RWL 90 % 1.192 ns (0.8), RWL to sense output 0.682 ns (0.8), sense output to RD 0.372 ns (0.6); the sign-off run | met; the plan's 2.8 ns budget is not held (3.16 ns: the clock input and the decoder are slower than budgeted at 1.32 V, `docs/notes.md`) |
+| DR1 Read access at SS, -40 C, with bounce | `pattern` at ss 1.62 V, -40 C and 85 C (row `read_access`), printing `step_clk_ren_ns`, `step_ren_rwl_ns`, `step_rwl_so_ns`, `step_so_rd_ns` beside the plan's budget | access 3.163 ns at ss -40 C, 2.398 ns at ss 85 C (limit 4.0 ns). Steps at ss -40 C against the plan's budget: CLK to REN 0.917 ns (0.6 for buffer and gate), REN to RWL 90 % 1.192 ns (0.8), RWL to sense output 0.682 ns (0.8), sense output to RD 0.372 ns (0.6); the sign-off run | met; the plan's 2.8 ns budget is not held (3.16 ns: the clock input and the decoder are slower than budgeted at 1.32 V, `doc/notes.md`) |
 | DR2 Write end releases the bitlines while WWL is still open | `pattern` at every corner, -40 and 85 C: `gap_wwl_release_ns` (project row `gap_wwl_release`, 0.1 ns or more); `cell_write` starts from a known state, writes both ways and prints `flipped_both_high` (a flip with both bitlines high is a failure, not a trip) | smallest gap_wwl_release_ns 0.393 ns (ff -40 C) over the 10 corner-temperatures, 0.268 ns at tt with a 5 ns cycle; `flipped_both_high` 0 in all 300 `cell_write` samples; the sign-off run. The planted patch (drivers released one stage early) is not built | row met; the planted patch is open in `signoff/pending` (`faults`) |
 | DR3 RD dropped with RE low | `pattern` cycle 17: RE low after the read of row 15 (0xFFFF); RD must stay within 20 % of its rail over the whole cycle, not only at the compare (counted in `bit_errors`, rows `pattern_errors` and `pattern_tt`) | bit_errors 0 at every corner, -40 and 85 C, at tt 27 C and at tt with a 5 ns cycle; the sign-off run | met |
 | DR4 Model without the phase delay, clock buffer and RD latch | the `model` bench (row `model_access`) | the model is not built | open: listed in `signoff/pending` (`model`, `theta_port:spec:model_access`) |
 | DR5 Pattern blind to a write into the wrong row | the pattern's order (`measure/pattern_def.py`): all 16 words written, then each row read while the row read last gets its own inverse, then the inverses read while rows are written back; `tests/test_pattern_def.py` plants every one of the 240 single-row write aliases and 240 read aliases into a model of the array (no simulation) and each is caught. The planted patch on the transistor netlist (a WWL select aliased onto another row, making `pattern_errors` fail) | 240 of 240 write and 240 of 240 read aliases caught (pytest, 2026-12-25); the planted patch is not built | partly: the order is checked; the planted patch is open in `signoff/pending` (`faults`) |
 | DR6 Windows fixed in nanoseconds at every corner | `pattern` at every corner, -40 and 85 C: each window's smallest gap, as project rows at 0.1 ns or more (`gap_pre_rwl`, `gap_rle_pre`, `gap_rwl_wwl`, `gap_wwl_release`, `gap_wwl_waddr`, `gap_rlatch`) | smallest gaps over the 10 corner-temperatures (the sign-off run): PRE_B-RWL 0.401 ns, RLE-PRE_B 0.376 ns, RWL-WWL 0.499 ns, WWL-release 0.393 ns (all at ff -40 C), WWL-new write inputs 1.845 ns (ss -40 C), read latches 0.256 ns (ff -40 C); at tt with a 5 ns cycle the smallest is 0.268 ns (WWL-release) | met |
-| DR7 Sign-off run time | one-core timings of `pattern` and `cell_hold`, and the CI total (`docs/notes.md`, section Run times) | one `pattern` run on one core: 12 to 15 minutes (the plan's budget: 6); one `cell_hold` run: 0.99 s (budget 3 s); CI total 83 minutes on 2 cores (`.ci/run` on a clean clone, 2026-12-25 14:02 UTC) | the pattern's budget is missed (reasons and the step-control trials in `docs/notes.md`, Run times); CI fits its 120 minutes |
+| DR7 Sign-off run time | one-core timings of `pattern` and `cell_hold`, and the CI total (`doc/notes.md`, section Run times) | one `pattern` run on one core: 12 to 15 minutes (the plan's budget: 6); one `cell_hold` run: 0.99 s (budget 3 s); CI total 83 minutes on 2 cores (`.ci/run` on a clean clone, 2026-12-25 14:02 UTC) | the pattern's budget is missed (reasons and the step-control trials in `doc/notes.md`, Run times); CI fits its 120 minutes |
 | DR8 Thin 4-sigma budgets | `make mc BLOCK=cell SEEDS=30` (`scripts/mc.py signoff/theta_port.toml tt,ss,ff,sf,fs 1.62 -40,85 30 --jobs 2`, 2026-12-25): hold SNM and write trip, 30 samples at each of the 10 corner-temperatures, fs 85 C and sf -40 C among them; the goals in the sign-off run | hold: lowest mean less 4 times the largest sigma 485.9 mV (lowest mean at sf -40 C); write trip 384.9 mV (lowest mean at fs -40 C); fs 85 C hold 654.8 mV mean, 10.7 mV sigma; sf -40 C write 700.9 mV mean, 30.1 mV sigma; no sample flipped with both bitlines high; the sign-off run's goals give the same: hold_snm_4sigma_mv 485.92, write_trip_4sigma_mv 384.91 | met (the plan's 300 mV target too); the worst corners were not the ones the review named |
 | DR9 Held-high margin measured after the bounce has gone | `rbl_hold` at ff 1.98 V 85 C: both bounce timings (a: return over 1 ns after CLK fall; b: return edge ending at CLK fall), `margin_mv` the worse at the end of evaluation (row `rbl_margin`), `margin_min_mv` the lowest over the whole evaluation window (project row `rbl_margin_min`) | margin_mv 796.6 mV (timing a; timing b 851.8 mV), margin_min_mv 789.3 mV (limit 150, target 300); the sign-off run | met |
 
