@@ -1,9 +1,11 @@
 # Theta-port: the commands of the specification, and the project's own.
-#   make sim CORNER=ss VDD=1.62 TEMP=-40   the whole macro's pattern in ngspice, with bounce
+#   make sim CORNER=ss VDD=1.62 TEMP=-40   the whole macro's pattern in ngspice, with bounce, on the schematic
 #   make mc BLOCK=cell SEEDS=30            hold SNM and write trip of the cell under mismatch
-#   make layout / pex-pattern / model      not built yet: they say so and fail
+#   make layout                            the drawn core: Magic Tcl to GDS, then DRC, LVS and extraction
+#   make pex-pattern CORNER=ff             the pattern on the extracted core (signoff/theta_port_pex.toml)
+#   make model                             not built yet: it says so and fails
 #   make netlists                          regenerate every generated view in place
-#   make test                              pytest, rebuild-and-compare, and the whole sign-off run
+#   make test                              pytest, rebuild-and-compare, the layout, and both sign-off runs
 SHELL := /bin/bash
 CONFIG := signoff/theta_port.toml
 CORNER ?= tt
@@ -32,7 +34,7 @@ JOBS ?= $(shell n=$$(nproc); m=$$(awk '/MemAvailable/ {print int($$2 / 3500000)}
 SCHEMATICS := $(wildcard cells/rf_*.sch)
 REBUILT := build/rebuilt
 
-.PHONY: sim mc layout pex-pattern model netlists rebuilt test pytest signoff install
+.PHONY: sim mc layout pex-pattern model netlists rebuilt test pytest signoff signoff-core install
 
 sim:
 	signoff sim $(CONFIG) pattern --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --at tck_ns=$(TCK)
@@ -46,11 +48,23 @@ mc:
 	@[ "$(BLOCK)" = cell ] || { echo "make mc: BLOCK=$(BLOCK) has no mismatch bench; only BLOCK=cell" >&2; exit 2; }
 	$(PYTHON) scripts/mc.py $(CONFIG) $(MC_CORNER) $(MC_VDD) $(MC_TEMP) $(SEEDS) --jobs 2
 
+# The drawn core: layout/rf_core.tcl in batch Magic writes build/layout/rf_core.gds (and the LVS reference
+# build/layout/rf_core.spice), then the sign-off's drc, lvs and pex judge it (signoff/rf_core.toml).
 layout:
-	@echo "make layout: the drawn core (rf_core in Magic Tcl, DRC, LVS, extraction) is not built yet; see signoff/pending" >&2; exit 1
+	@mkdir -p build/layout; rm -f build/layout/rf_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/rf_core.tcl \
+	  < /dev/null > build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log >&2; exit 1; }
+	@test -s build/layout/rf_core.gds || { echo "make layout: no build/layout/rf_core.gds" >&2; exit 1; }
+	signoff run signoff/rf_core.toml --only drawn | tee build/layout/signoff.log; \
+	  last=$$(tail -n 1 build/layout/signoff.log); \
+	  case "$$last" in "SIGNOFF PARTIAL"*|"SIGNOFF PASS"*) ;; *) echo "make layout: $$last" >&2; exit 1;; esac; \
+	  ! grep -q '^FAIL' build/layout/signoff.log
 
-pex-pattern:
-	@echo "make pex-pattern: needs the extracted core, which is not built yet; see signoff/pending" >&2; exit 1
+# The pattern on the extracted core (signoff/theta_port_pex.toml), at the corner's own supply and temperature
+# unless given, as `make sim`; prints the sign-off's figures.
+pex-pattern: layout
+	signoff sim signoff/theta_port_pex.toml pattern --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) \
+	  --at tck_ns=$(TCK) --out build/pex-pattern
 
 model:
 	@echo "make model: the error model is not built yet; see signoff/pending" >&2; exit 1
@@ -65,6 +79,7 @@ rebuilt:
 	cells/netlist.sh $(REBUILT)/cells $(SCHEMATICS)
 	$(PYTHON) scripts/gen_core.py $(REBUILT)/cells/rf_core.spice
 	$(PYTHON) scripts/gen_stim.py $(REBUILT)/benches/pattern_stim.spice
+	$(PYTHON) scripts/gen_ic.py $(REBUILT)/benches
 	rtl/build.sh $(REBUILT)/cells
 
 install:
@@ -78,4 +93,10 @@ signoff:
 	  last=$$(tail -n 1 build/signoff.log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make signoff: $$last" >&2; exit 1;; esac
 
-test: install pytest rebuilt signoff
+# The core's own sign-off: drc, lvs, pex and its read row (core_rwl_rd) at tt, ss and ff.
+signoff-core: layout
+	signoff run signoff/rf_core.toml | tee build/signoff_core.log; \
+	  last=$$(tail -n 1 build/signoff_core.log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make signoff-core: $$last" >&2; exit 1;; esac
+
+test: install pytest rebuilt signoff-core signoff

@@ -34,7 +34,8 @@ READ_ROW = 0
 EDGES = 4                      # CLK rises in the bench
 HELD = {"a": 1, "b": 3}        # the held-high reads among them
 REPLICAS = 3
-SETTLE = 6e-9                  # s: the servos are read from here on (uic start; settled by 6 ns at ff: 2026-12-25)
+SETTLE = 10e-9                 # s: the servos are read from here on (uic start; at ff they settle later since the sense
+                               # output drives the 4 um clear PMOS of the RD stage: not held at 6 ns, 2026-12-25)
 SERVO_SPREAD = 0.001           # V: a settled servo's RBL moves less than this
 SERVO_OFFSET = 0.020           # V: and holds its sense output this close to mid-rail
 RAMP_SLACK = 0.002             # V: the servo's trip may lie this far outside the ramp's two crossings
@@ -90,7 +91,7 @@ def check_data(w, inside):
     hi = rail_level(w["v(vss_b)"], w["v(vdd_b)"], 0.9)[inside]
     for r in range(ROWS):
         for c in range(COLUMNS):
-            q = w[f"v(xdut.xcore.xc{r}_{c}.q)"][inside]
+            q = w[f"v(xdut.xcore.xc{r}_{c}_q)"][inside]
             if r == READ_ROW and np.any(q > lo):
                 raise BenchError(f"cell row {r} column {c} does not hold 0 through the read")
             if r != READ_ROW and np.any(q < hi):

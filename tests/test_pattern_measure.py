@@ -27,9 +27,11 @@ EXPECT = {
     "bit_errors": 0,
     "bits_checked": 560,          # 35 compares x 16 bits
     "cells_read_both": 256,
+    "cells_flipped_both": 256,    # every cell starts opposite to its first word (DR11)
     "access_ns": 2.20,            # the slow read of a 1 (cycle 26, bit 12): RD 50 % at e + 2.20
     "access_one_ns": 2.20,
     "access_zero_ns": 1.50,       # rd_fall
+    "rd_dip_pct": 0.0,            # RD moves only where its bit changes (DR10)
     "step_clk_ren_ns": 0.30,      # REN 50 % at e + 0.30
     "step_ren_rwl_ns": 0.41,      # RWL 90 % at e + 0.55 + 0.16 = 0.71, less 0.30
     "step_rwl_so_ns": 0.99,       # the slow bit's SO 50 % at e + 1.70, less 0.71
@@ -66,7 +68,9 @@ def bounced():
 
 
 def bench_saves():
+    """The deck's .save names, with those of the start file it includes (benches/pattern_ic.inc)."""
     deck = (ROOT / "benches" / "pattern.sp").read_text().splitlines()
+    deck += (ROOT / "benches" / "pattern_ic.inc").read_text().splitlines()
     names, inside = [], False
     for line in deck:
         if line.lower().startswith(".save"):
@@ -83,7 +87,7 @@ def bench_saves():
 def test_builder_keys_are_the_bench_saves(flat):
     saves = bench_saves()
     assert saves, "no .save in benches/pattern.sp"
-    assert list(flat) == ["time"] + saves
+    assert sorted(flat) == sorted(["time"] + saves) and len(set(saves)) == len(saves)
 
 
 def test_analyse_reads_only_saved_vectors(flat):
@@ -158,7 +162,8 @@ def test_bounced_case_tells_fixed_levels_apart(bounced):
 def test_wrong_bit_counts_a_whole_cycle():
     n, j = WRONG
     w = pw.build(TIMING, rd_words={n: pd.cycles()[n].expect | 1 << j})
-    check(pattern.analyse(w), dict(EXPECT, bit_errors=1, access_ns=10.0, access_zero_ns=10.0))
+    check(pattern.analyse(w), dict(EXPECT, bit_errors=1, access_ns=10.0, access_zero_ns=10.0,
+                                   cells_flipped_both=255))
 
 
 def test_wrong_one_on_the_slowest_read_leaves_out_the_steps():
@@ -166,7 +171,8 @@ def test_wrong_one_on_the_slowest_read_leaves_out_the_steps():
     n, j = TIMING["slow"]["cycle"], TIMING["slow"]["bit"]
     w = pw.build(TIMING, rd_words={n: pd.cycles()[n].expect & ~(1 << j)})
     expect = {k: v for k, v in EXPECT.items() if not k.startswith("step_")}
-    check(pattern.analyse(w), dict(expect, bit_errors=1, access_ns=10.0, access_one_ns=10.0))
+    check(pattern.analyse(w), dict(expect, bit_errors=1, access_ns=10.0, access_one_ns=10.0,
+                                   cells_flipped_both=255))
 
 
 def test_dr3_drop_is_counted():
@@ -175,7 +181,7 @@ def test_dr3_drop_is_counted():
     n = next(n for n, c in enumerate(pd.cycles()) if not c.re and c.expect is not None)
     assert n == 17 and pd.cycles()[n + 1].expect == 0xEBDE
     w = pw.build(TIMING, rd_words={n: 0x0000})
-    check(pattern.analyse(w), dict(EXPECT, bit_errors=16))
+    check(pattern.analyse(w), dict(EXPECT, bit_errors=16, rd_dip_pct=100.0))
 
 
 def test_one_after_one_dip_counts_from_its_recovery():
@@ -185,7 +191,7 @@ def test_one_after_one_dip_counts_from_its_recovery():
     assert cycles[35].re and cycles[35].expect >> 1 & 1 and cycles[34].expect >> 1 & 1
     w = pw.build(TIMING, dips=[(35, 1, 1.0, 2.5)])
     check(pattern.analyse(w), dict(EXPECT, access_ns=2.5, access_one_ns=2.5, step_rwl_so_ns=0.59,
-                                   step_so_rd_ns=1.20))
+                                   step_so_rd_ns=1.20, rd_dip_pct=100.0))
 
 
 @pytest.mark.parametrize("name", ["v(xdut.xlogic.re_l)", "v(xdut.xlogic.clk_b)", "v(rd7)", "v(xdut.wwl3)",
@@ -216,7 +222,47 @@ def test_glitch_in_the_re_low_cycle_is_counted():
     n = next(n for n, c in enumerate(pd.cycles()) if not c.re and c.expect is not None)
     figures = pattern.analyse(pw.build(TIMING, dips=[(n, 0, 1.5, 3.0)]))
     assert figures["bit_errors"] >= 1
-    check(figures, dict(EXPECT, bit_errors=1))
+    check(figures, dict(EXPECT, bit_errors=1, rd_dip_pct=100.0))
+
+
+# DR10: RD moves only when its bit does. Cycle 35 reads ~W(1) = 0x1BDE after ~W(0) = 0x0FFF: bit 1 stays 1 and
+# bit 13 stays 0.
+SAME_ONE, SAME_ZERO = (35, 1), (35, 13)
+
+
+def test_rd_dip_case_prerequisites():
+    cycles = pd.cycles()
+    (n, j), (m, k) = SAME_ONE, SAME_ZERO
+    assert cycles[n].re and cycles[n].expect >> j & 1 and cycles[n - 1].expect >> j & 1
+    assert cycles[m].re and not cycles[m].expect >> k & 1 and not cycles[m - 1].expect >> k & 1
+
+
+@pytest.mark.parametrize("bounce", [0.0, 0.15])
+def test_rd_dip_in_reads_of_the_same_bit(bounce):
+    # A 1 read after a 1 sags to 88 % of the swing (e + 1.0 to e + 1.5 ns) and a 0 after a 0 rises to 7 %
+    # (e + 2.0 to e + 2.4 ns): neither crosses 50 % (no bit error, access unchanged); the figure is the larger,
+    # 12 %, as a fraction of the rails' swing at that instant (with bounce, between the bounced rails).
+    (n, j), (m, k) = SAME_ONE, SAME_ZERO
+    w = pw.build(TIMING, bounce=bounce, excursions=[(n, j, 1.0, 1.5, 0.88), (m, k, 2.0, 2.4, 0.07)])
+    check(pattern.analyse(w), dict(EXPECT, rd_dip_pct=12.0), abs_ns=1e-6)
+    w = pw.build(TIMING, bounce=bounce, excursions=[(m, k, 2.0, 2.4, 0.07)])
+    check(pattern.analyse(w), dict(EXPECT, rd_dip_pct=7.0), abs_ns=1e-6)
+
+
+def test_rd_dip_leaves_out_reads_whose_bit_changes():
+    # A bit that rises in its read (cycle 19, bit 5: 0 before, 1 now, RD 50 % at e + 1.80) and then sags to
+    # 60 % (e + 2.5 to e + 3.0 ns) has changed: not a dip of DR10. Access stays (60 % is above 50 %).
+    cycles, (n, j) = pd.cycles(), (19, 5)
+    assert cycles[n].re and cycles[n].expect >> j & 1 and not cycles[n - 1].expect >> j & 1
+    assert (n, j) != (TIMING["slow"]["cycle"], TIMING["slow"]["bit"])
+    check(pattern.analyse(pw.build(TIMING, excursions=[(n, j, 2.5, 3.0, 0.6)])), EXPECT)
+
+
+def test_rle_pre_window_waits_for_the_clear_enable():
+    # The RD latches are closed once RLE is below 10 % and RLEQB above 90 %: in cycle 37 (PRE_B 90 % at
+    # f + 0.47) RLEQB moved to f + 0.40, after RLE's f + 0.35, sets the window: 0.07 ns.
+    over = TIMING["overrides"] + [{"cycle": 37, "edge": "rleqb_rise", "at": ["f", 0.40, 90]}]
+    check(pattern.analyse(pw.build(dict(TIMING, overrides=over))), dict(EXPECT, gap_rle_pre_ns=0.07))
 
 
 @pytest.mark.parametrize("skip", [20, 17, 50])

@@ -59,7 +59,7 @@ def sample(case):
                 value = at(rule)
             else:
                 value = np.full(grid.size, float(rule))
-            table[f"v(xdut.xcore.xc{r}_{c}.q)"] = value
+            table[f"v(xdut.xcore.xc{r}_{c}_q)"] = value
     return table
 
 

@@ -3,9 +3,15 @@
 .subckt rf_bitcell WBL WBLB WWL RBL RWL VDD VSS
 .include ../../../cells/rf_bitcell.spice
 .ends rf_bitcell
-.subckt rf_rcol RBL PRE_B RLE RD VDD VSS
+.subckt rf_rcol RBL PRE_B RLE RLEQB RD VDD VSS
 .include ../../../cells/rf_rcol.spice
 .ends rf_rcol
+.subckt rf_rrep RBLR PRE_B RLE RLEQB VDD VSS
+.include ../../../cells/rf_rrep.spice
+.ends rf_rrep
+.subckt rf_repcell RBL RWL VDD VSS
+.include ../../../cells/rf_repcell.spice
+.ends rf_repcell
 .subckt rf_predec A0 A1 EN P0 P1 P2 P3 VDD VSS
 .include ../../../cells/rf_predec.spice
 .ends rf_predec

@@ -15,7 +15,10 @@ Vrwl nrwl 0 PWL(0 0 4.2n 0 4.5n 1 8n 1 8.3n 0)
 Bpre pre_b 0 V=v(vss)+(v(vdd)-v(vss))*v(npre)
 Brle rle 0 V=v(vss)+(v(vdd)-v(vss))*v(nrle)
 Brwl rwl0 0 V=v(vss)+(v(vdd)-v(vss))*v(nrwl)
-Xcol rbl pre_b rle rd vdd vss rf_rcol
+* RLEQB (the replica's clear enable, DR10) as RLE's complement: set and clear paths both open with RLE, so
+* the deck times the set path of a read of 1 alone (the replica's timing: rrep_margin.inc).
+Brleqb rleqb 0 V=v(vss)+(v(vdd)-v(vss))*(1-v(nrle))
+Xcol rbl pre_b rle rleqb rd vdd vss rf_rcol
 Cw rbl vss 15f
 Crd rd vss 20f
 Xc0 vdd vdd vss rbl rwl0 vdd vss rf_bitcell
@@ -43,7 +46,7 @@ Bo_rbl o_rbl 0 V=(v(rbl)-v(vss))/(v(vdd)-v(vss))
 Vddt vddt 0 {vd-b}
 Vsst vsst 0 {b}
 Vin rblt 0 1
-Xt rblt vddt vsst rdt vddt vsst rf_rcol
+Xt rblt vddt vsst vddt rdt vddt vsst rf_rcol
 .control
 set num_threads=1
 dc Vin 0 2 1m

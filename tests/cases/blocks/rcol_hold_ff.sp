@@ -20,8 +20,11 @@ Brwla rwla 0 V=v(vssa)+(v(vdda)-v(vssa))*v(nrwl)
 Bpreb preb 0 V=v(vssb)+(v(vddb)-v(vssb))*v(npre)
 Brleb rleb 0 V=v(vssb)+(v(vddb)-v(vssb))*v(nrle)
 Brwlb rwlb 0 V=v(vssb)+(v(vddb)-v(vssb))*v(nrwl)
-Xcola rbla prea rlea rda vdda vssa rf_rcol
-Xcolb rblb preb rleb rdb vddb vssb rf_rcol
+* RLEQB (the replica's clear enable, DR10) as RLE's complement: the latch's clear path open with RLE
+Brleqa rleqa 0 V=v(vssa)+(v(vdda)-v(vssa))*(1-v(nrle))
+Brleqb rleqb 0 V=v(vssb)+(v(vddb)-v(vssb))*(1-v(nrle))
+Xcola rbla prea rlea rleqa rda vdda vssa rf_rcol
+Xcolb rblb preb rleb rleqb rdb vddb vssb rf_rcol
 Cwa rbla vssa 15f
 Cwb rblb vssb 15f
 Crda rda vssa 20f
@@ -64,10 +67,10 @@ Xcb15 vddb vddb vssb rblb vssb vddb vssb rf_bitcell
 Vddt vddt 0 1.83
 Vsst vsst 0 0.15
 Vin rblt 0 1
-Xt rblt vddt vsst rdt vddt vsst rf_rcol
+Xt rblt vddt vsst vddt rdt vddt vsst rf_rcol
 Vddn vddn 0 1.98
 Vin2 rbln 0 1
-Xn rbln vddn 0 rdn vddn 0 rf_rcol
+Xn rbln vddn 0 vddn rdn vddn 0 rf_rcol
 .control
 set num_threads=1
 dc Vin 0 2 1m

@@ -1,4 +1,4 @@
-* rf_rcol standby at ff, 1.98 V, 85 C: clock stopped low, PRE_B low (precharge on), RLE low, every RWL low.
+* rf_rcol standby at ff, 1.98 V, 85 C: clock stopped low, PRE_B low (precharge on), RLE low and RLEQB high, every RWL low.
 * Column 0 holds RD = 0, column 1 holds RD = 1. Each RBL carries 16 rf_bitcell storing 1 (Q high: RD on,
 * the stack leaks through RA with the full RBL voltage across it) and 15 fF of wire. The column's own supply
 * (Vc0, Vc1) carries its devices and the stacks' leakage from RBL; the cells' 6T supply is apart (Vk).
@@ -9,8 +9,8 @@
 Vk vddk 0 1.98
 Vc0 vdd0 0 1.98
 Vc1 vdd1 0 1.98
-Xcol0 rbl0 0 0 rd0 vdd0 0 rf_rcol
-Xcol1 rbl1 0 0 rd1 vdd1 0 rf_rcol
+Xcol0 rbl0 0 0 vdd0 rd0 vdd0 0 rf_rcol
+Xcol1 rbl1 0 0 vdd1 rd1 vdd1 0 rf_rcol
 Cw0 rbl0 0 15f
 Cw1 rbl1 0 15f
 Crd0 rd0 0 20f

@@ -11,11 +11,15 @@ f = e + tck / 2. Times are built in ns and returned in seconds, as ngspice write
 What each node does (a cycle's `re`, `we`, `ra`, `wa`, `wd` and `expect` come from measure/pattern_def.py):
   clk, clk_b, pre_b          every cycle
   ren, rle, rwl[ra]          every read cycle
+  xcore.rleqb                every read cycle: the replica's clear enable falls (rleqb_fall) and rises
+                             again after CLK fall (rleqb_rise); xcore.rblr and xcore.xrrep_sor are left at 0
+                             (measure/pattern.py reads neither)
   so[j]                      every read cycle whose word has bit j = 1; rbl[j] is its inverse
   rd[j]                      moves to the cycle's RD word (`expect` unless given), at rd_rise / rd_fall
   raq[i], re_l               the next cycle's RA and RE, passed by the read latches at `rlatch` (RA) and
                              `rlatch_re` (RE) (CLK low); two names, so that one can be moved alone
   waq[i], wdq[k]             the cycle's WA and WD, registered at `wreg` after CLK rise
+  xcore.xc{r}_{j}_q          flat at the bench's defined start (the inverse of the row's first word)
   wwl[wa], wend, wen         every write cycle (wen takes WEND's edges; measure/pattern.py reads neither
                              wen nor rbl)
 Rails: flat at 0 and vdd, or with the plan's bounce: VDD down and VSS up by `bounce` volts over 1 ns from
@@ -51,7 +55,9 @@ def saved_names():
     names += [f"v(xdut.waq{i})" for i in range(4)] + [f"v(xdut.raq{i})" for i in range(4)]
     names += [f"v(xdut.wdq{k})" for k in range(pd.BITS)]
     names += [f"v(xdut.xcore.rbl{j})" for j in range(pd.BITS)]
-    names += [f"v(xdut.xcore.xrc{j}.so)" for j in range(pd.BITS)]
+    names += [f"v(xdut.xcore.xrc{j}_so)" for j in range(pd.BITS)]
+    names += ["v(xdut.xcore.rleqb)", "v(xdut.xcore.rblr)", "v(xdut.xcore.xrrep_sor)"]
+    names += [f"v(xdut.xcore.xc{r}_{j}_q)" for r in range(pd.WORDS_N) for j in range(pd.BITS)]
     return names
 
 
@@ -79,14 +85,16 @@ class _Wave:
         return np.array(times), np.array(values, float)
 
 
-def build(timing, rd_words=None, dips=(), clk_skip=(), clk_shift=None, bounce=0.0, t_end_ns=None):
+def build(timing, rd_words=None, dips=(), clk_skip=(), clk_shift=None, bounce=0.0, t_end_ns=None, excursions=()):
     """Returns {name: array} as rawfile.read gives it.
 
     rd_words: {cycle: word} replacing the RD word a cycle shows (default: its `expect`; RD holds where
     that is None). dips: (cycle, bit, down_ns, up_ns): RD bit passes 50 % down and back up at these times
     after CLK rise. clk_skip: cycles whose CLK pulse is left out. clk_shift: {cycle: ns}, CLK's rising edge
     of that cycle moved by so much (its fall and every other node stay). t_end_ns: where the run stops
-    (default: the pattern's end, as the bench's .tran)."""
+    (default: the pattern's end, as the bench's .tran). excursions: (cycle, bit, away_ns, back_ns, level):
+    RD bit leaves its value (the cycle's word) at away_ns after CLK rise for `level` (a fraction of the
+    swing) and is back at back_ns, each a whole ramp starting then (DR10)."""
     tck, vdd, width, cw = timing["tck_ns"], timing["vdd"], timing["width_ns"], timing["clk_width_ns"]
     cycles = pd.cycles()
     t_end = pd.stop_ns(tck) if t_end_ns is None else t_end_ns
@@ -146,8 +154,10 @@ def build(timing, rd_words=None, dips=(), clk_skip=(), clk_shift=None, bounce=0.
             for name, node in (("ren", "v(xdut.ren)"), ("rle", "v(xdut.rle)"), ("rwl", f"v(xdut.rwl{cyc.ra})")):
                 edge(wave(node), n, f"{name}_rise", 1)
                 edge(wave(node), n, f"{name}_fall", 0)
+            edge(wave("v(xdut.xcore.rleqb)", 1), n, "rleqb_fall", 0)
+            edge(wave("v(xdut.xcore.rleqb)", 1), n, "rleqb_rise", 1)
             for j in range(pd.BITS):
-                so, rbl = wave(f"v(xdut.xcore.xrc{j}.so)"), wave(f"v(xdut.xcore.rbl{j})", 1)
+                so, rbl = wave(f"v(xdut.xcore.xrc{j}_so)"), wave(f"v(xdut.xcore.rbl{j})", 1)
                 if cyc.expect >> j & 1:
                     edge(so, n, "so_rise", 1, j)
                     edge(so, n, "so_fall", 0, j)
@@ -170,6 +180,20 @@ def build(timing, rd_words=None, dips=(), clk_skip=(), clk_shift=None, bounce=0.
         e = pd.edge_ns(n, tck)
         wave(f"v(rd{j})").to(0, e + down - width / 2, width)
         wave(f"v(rd{j})").to(1, e + up - width / 2, width)
+    for n, j, away, back, level in excursions:
+        e, bit = pd.edge_ns(n, tck), rd_words.get(n, cycles[n].expect) >> j & 1
+        wave(f"v(rd{j})").to(level, e + away, width)
+        wave(f"v(rd{j})").to(bit, e + back, width)
+
+    # Each cell's Q holds the bench's defined start, the inverse of the first word written into its row (flat:
+    # measure/pattern.py reads it at edge 0 only).
+    first = {}
+    for cyc in cycles:
+        if cyc.we and cyc.wa not in first:
+            first[cyc.wa] = ~cyc.wd & pd.MASK
+    for r in range(pd.WORDS_N):
+        for j in range(pd.BITS):
+            wave(f"v(xdut.xcore.xc{r}_{j}_q)", first.get(r, 0) >> j & 1)
 
     # The time grid: every ramp's ends, and a fine grid while the rails move.
     rails = []

@@ -6,7 +6,9 @@ cycle at 1.8 V (1.62 to 1.98 V, -40 to 85 C). Its cells are 8T: a 6T store and a
 read stack that senses the stored node without loading it, so a read cannot disturb the cell while the
 neighbouring DSP core bounces the shared rails. Read addresses are latched while the clock is low and
 decoded before the clock rises; reads evaluate in the clock's high phase through a precharged read
-bitline, a skewed-inverter sense and a transistor-level RD latch; writes happen in the low phase through
+bitline and a skewed-inverter sense into a transistor-level RD stage that a 1 sets at once and that is
+cleared only once a replica read column (a read stack a row, tied to read a 1, at the far end of the read
+word lines) has resolved, so RD moves only when its bit does; writes happen in the low phase through
 NAND-gated bitline drivers that hold the bitlines until the write word line has closed.
 
 ```
@@ -18,12 +20,14 @@ NAND-gated bitline drivers that hold the bitlines until the write word line has 
  | phase generator: PRE_B, REN, RLE, WEN, WEND     |                  |
  +------------------------------------------------+                  |
    |WAQ,WEN   |WDQ,WEND     |RAQ,REN     |PRE_B,RLE                  |
- +--------+ +-----------+ +--------+ +-----------------------------------+
- | rf_dec | | rf_wdrv   | | rf_dec | | rf_core                           |
- | write  | | x16       | | read   | |  16x16 rf_bitcell (8T)            |
- | 4->16  | | WBL/WBLB  | | 4->16  | |  16 rf_rcol: precharge, keeper,   |
- +--------+ +-----------+ +--------+ |  skewed sense, RD latch, driver   |
-   WWL[15:0] ----------------- RWL[15:0] ->+-----------------------------+
+ +--------+ +-----------+ +--------+ +----------------------------------------------+
+ | rf_dec | | rf_wdrv   | | rf_dec | | rf_core (drawn in layout/, 50.3 x 107.4 um)  |
+ | write  | | x16       | | read   | | 16x16 rf_bitcell (8T)  | 16 rf_repcell       |
+ | 4->16  | | WBL/WBLB  | | 4->16  | | 16 rf_rcol: precharge, | rf_rrep: the        |
+ +--------+ +-----------+ +--------+ | keeper, sense, RD set  | replica sense,      |
+                                     | by SO, cleared by      | RLEQB =             |
+                                     | RLEQB                  | NAND(RLE,SOR)       |
+   WWL[15:0], RWL[15:0] -----------> +----------------------------------------------+
 ```
 
 ## Results
@@ -64,6 +68,19 @@ clean clone of commit d5bd472 with an empty HOME, held to 2 cores (`taskset -c 0
 | RWL below 10 % and RLE closed before the read latches pass a new RA or RE (second review, case 1) | at least 0.1 | 0.25616 | ns | ff temp=-40 | 0.25616 | 0.66151 | met on the schematic |
 | Held-high RBL above the sense trip over the whole evaluation window, both bounce timings (DR9) | at least 150 | 789.34 | mV | ff | 789.34 | 789.34 | met on the schematic |
 
+## The drawn core
+
+`rf_core` is drawn by `layout/*.tcl` (Magic Tcl: paint and box commands, each block once, arrays by copy):
+the 8T cell 2.77 x 5.32 um = 14.7 um2 (the plan: about 22 um2), mirrored row to row so that neighbours share
+wells, rails and tap strips, the read stack on its own side; the read row and the replica's read column
+pitch-matched to a cell column; the core 50.29 x 107.4 um, 5,407.4 um2 (the sign-off's `rf_core.area_um2`;
+the plan: 6,500 um2). `signoff run signoff/rf_core.toml` (2026-12-25 19:35 UTC): SIGNOFF PASS, with drc,
+lvs and pex, and RWL at 90 % to RD at 50 % of a 1 read in the extracted core with ideal drivers 0.486 ns
+at tt, 0.706 ns at ss and 0.357 ns at ff (the plan's budget for those steps: 1.4 ns). The PNGs are drawn
+from the built GDS by `scripts/plot_layout.py`.
+
+![the 8T cell](doc/rf_bitcell.png) ![the core](doc/rf_core.png)
+
 ## Set-up and use
 
 On a fresh machine with the tools below, from the project's root:
@@ -71,21 +88,28 @@ On a fresh machine with the tools below, from the project's root:
     make sim        # the whole macro's pattern at typical (CORNER=tt VDD=1.8 TEMP=27; e.g. CORNER=ss VDD=1.62 TEMP=-40)
     make test       # installs the Python packages of requirements.txt, then runs every test and the sign-off
 
-`make sim` prints the pattern's figures (bit_errors, bits_checked, access_ns, each access step, each
-window's smallest gap); one run takes about 15 minutes on one core. `make mc BLOCK=cell SEEDS=30` gives
-the cell's hold SNM and write trip under mismatch, by default where the specification's rows hold them
-(every corner, -40 and 85 C, 1.62 V; CORNER, VDD and TEMP on the command line narrow it; about 4
-minutes). `make layout`, `make pex-pattern` and `make model` stop with a message: the drawn core and the
-model are not built yet (see `signoff/pending`). `make netlists` regenerates every generated view in
-place.
+`make sim` prints the pattern's figures (bit_errors, bits_checked, cells_flipped_both, access_ns, each
+access step, rd_dip_pct, each window's smallest gap) on the schematic; one run takes 12 to 15 minutes on
+one core. `make layout` draws the core from `layout/*.tcl` in batch Magic (build/layout/rf_core.gds, never
+committed) and runs the sign-off's drc, lvs and pex on it (`signoff/rf_core.toml`): about 10 seconds.
+`make pex-pattern CORNER=ff` runs the same pattern on the extracted core (`signoff/theta_port_pex.toml`)
+at the corner's own supply and temperature and prints its figures: 25 to 35 minutes on one core with two other runs beside it (2026-12-25). `make mc BLOCK=cell
+SEEDS=30` shows the sign-off's mean and sigma of the cell's hold SNM and write trip under mismatch, and
+mean less 4 sigma worked from them, by default where the specification's rows hold them (every corner, -40
+and 85 C, 1.62 V; CORNER, VDD and TEMP on the command line narrow it; about 4 minutes); it judges nothing
+itself. `make model` stops with a message: the model is not built yet (see `signoff/pending`). `make
+netlists` regenerates every generated view in place.
 
 `make test` is the project's test command (CI runs it through `.ci/run`): pytest on the measurement
-scripts and the logic's netlist writer, a rebuild of every generated view (xschem netlists, the logic's
-SPICE, the core's SPICE, the pattern's stimulus) for comparison, and `signoff run signoff/theta_port.toml`
-on as many cores as memory allows (`JOBS=N` to choose). It runs every bench at every corner the rows
-name: 12 macro transients of 10 to 15 minutes each, 83 minutes in all on 2 cores (Results).
+scripts and generators, a rebuild of every generated view (xschem netlists, the logic's SPICE, the core's
+SPICE, the pattern's stimulus, the benches' start files) for comparison, the layout with the core's own
+sign-off (`signoff run signoff/rf_core.toml`: drc, lvs, pex and the core's read time at tt, ss and ff), and
+`signoff run signoff/theta_port.toml` on as many cores as memory allows (`JOBS=N` to choose), planted
+faults included: 12 macro transients of 12 to 15 minutes each on the schematic, the `decode` bench and its two
+faulted reruns of about 5 minutes each; its time on 2 cores is in Results.
 
-**Tools the project needs:** ngspice 45, xschem, Yosys (with read_slang), Python 3.11 with the packages of
+**Tools the project needs:** ngspice 45, xschem, Yosys (with read_slang), Magic, Netgen and KLayout (for the
+sign-off's drc, lvs and extraction), Python 3.11 with the packages of
 `requirements.txt`, the SKY130 kit under `$PDK_ROOT` (sky130A), and `signoff`, the sign-off command that
 judges every row of the specification. Only the last line `SIGNOFF PASS` of `signoff run` means signed off;
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
@@ -94,12 +118,12 @@ judges every row of the specification. Only the last line `SIGNOFF PASS` of `sig
 
 | folder | what |
 |---|---|
-| `cells/` | leaf cells as xschem schematics (`rf_bitcell`, `rf_rcol`, `rf_wdrv`, `rf_predec`, `rf_wlnor`) with their generated netlists; SPICE above them (`rf_dec`, `rf_core`, `theta_port`); the logic's generated netlist `rf_logic.spice` |
+| `cells/` | leaf cells as xschem schematics (`rf_bitcell`, `rf_rcol`, `rf_repcell`, `rf_rrep`, `rf_wdrv`, `rf_predec`, `rf_wlnor`) with their generated netlists; SPICE above them (`rf_dec`, `theta_port`, and `rf_core`, written flat by `scripts/gen_core.py`); the logic's generated netlist `rf_logic.spice` |
 | `rtl/` | the logic in SystemVerilog, its Yosys script and `build.sh` |
-| `benches/` | ngspice decks: `pattern`, `cell_hold`, `cell_write`, `rbl_hold`, `standby`, `power` |
-| `measure/` | Python measurement scripts (pattern figures, SNM, held-high margin, raw-file reader) |
-| `scripts/` | generators (core netlist, pattern stimulus, logic netlist) and `mc.py` |
-| `signoff/` | the sign-off configuration, the locked limits (a copy) and the pending list |
-| `tests/` | pytest; `tests/cases/` the project's own test inputs |
-| `docs/` | `notes.md` (design failures, run times), `review.md` (the design review's findings and their tests) |
-| `doc/` | `design_review.rst` (cases of the second review of the plan) |
+| `benches/` | ngspice decks: `pattern`, `decode`, `cell_hold`, `cell_write`, `rbl_hold`, `standby`, `power`, `core_read`, and the start files that `scripts/gen_ic.py` writes |
+| `measure/` | Python measurement scripts (pattern and decode figures, SNM, held-high margin, raw-file reader) |
+| `scripts/` | generators (core netlist, pattern stimulus, benches' start files, logic netlist), `plot_layout.py` and `mc.py` |
+| `layout/` | the core in Magic Tcl (`rf_core.tcl` and one file a block) |
+| `signoff/` | the sign-off configurations (`theta_port.toml`, the macro; `rf_core.toml`, the drawn core; `theta_port_pex.toml`, the macro on the extracted core), the locked limits (a copy) and the pending list |
+| `tests/` | pytest; `tests/cases/` the project's own test inputs; `tests/faults/` the planted faults (patches) |
+| `doc/` | `notes.md` (design failures, run times), `review.md` (the design reviews' findings and their tests), `design_review.rst` (cases of the second review of the plan) |

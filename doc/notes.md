@@ -77,6 +77,145 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   ngspice 45, 2026-12-25): t_d 1.31 ns, WEN 1.66 ns wide, WEND 3.25 ns wide (cut by the next CLK rise,
   1.5 ns after WEN has fallen); at tt (`logic_tt.sp`): WEN 0.99 ns, WEND 1.91 ns.
 
+### Defined start of the macro benches (the design review, DR11)
+
+- **The pattern began from a failed operating point.** ngspice's operating point before the `pattern`
+  transient had every cell at Q = QB = 0.35 V (the design review, DR11), so the first 16 writes landed on
+  cells with no state. Fix: every macro bench starts from `.ic` on each cell's Q and QB with `uic` (no
+  operating point), from one generator, `scripts/gen_ic.py`, into included files (`benches/*_ic.inc`,
+  rebuilt and compared by `make rebuilt` and the sign-off's `[[rebuilt]]`); in `pattern` each row starts
+  as the inverse of the first word written into it, so every write of the pattern is a flip.
+- **A write before edge 0.** The first run with that start (`signoff sim signoff/theta_port.toml pattern
+  --corner tt`, its tt 5 ns run, 2026-12-25 18:13 UTC) printed `cells_flipped_both = 0`: from all nodes
+  at 0 V the logic's write-enable flop came up holding 1, and the low phase before edge 0 made a real write
+  pulse that opened WWL15 to 1.87 V (every other WWL rose to 0.29 V for a few hundred ps while the
+  decoders powered up), so no row's start could be taken as known. Fix: the start files also clear that
+  flop (`.ic` on its slave node, its inverse and its output), and `measure/pattern.py` no longer infers
+  the start from the word lines: the bench saves every cell's Q and a row counts as started only if each
+  of its cells holds its start at edge 0. Check: the same deck cut at 4 ns (ngspice by hand in a copy of
+  that run folder, 2026-12-25 18:16 UTC): WWL15 at most 0.31 V before edge 0, every row holding its start;
+  WEN still peaks at 1.1 V for about 1 ps at t = 0, the power-up of its and3b with its inputs at 0 V.
+
+### The decode bench and its planted faults (DR2, DR5)
+
+- **The same write before edge 0 in `decode`.** The first `decode` run (`signoff sim
+  signoff/theta_port.toml decode --corner tt`, 2026-12-25 17:55 UTC) counted one wrong cycle, the
+  power-up: WWL15 open from 0.7 to 1.7 ns, before edge 0, from the write-enable flop that came up holding 1
+  (the bullet above). Fix: the same start file (`benches/decode_ic.inc` clears that flop). Rerun (same
+  command, 18:22 UTC): wrong_cycles 0, wl_wrong_cycles 0, bit_errors 0 of 256, gap_release_ns 0.786
+  (row: at least 0.1); no operating point (skipped by `uic`).
+- **Planted faults**, each a patch of `tests/faults/` applied with `patch -p1` to a copy of the project, and
+  the same command run in that copy (2026-12-25, 18:22 and 18:27 UTC): DR2 (the drivers' enable taken
+  from WEN in place of WEND) gives gap_release_ns -0.250: the bitline driven low passes 10 % 0.25 ns before
+  WWL is below 10 % (bit_errors 0 at tt: the cells held), so `decode_release` fails. DR5 (the write
+  decoder with row 5's select wired onto row 6's) gives wrong_cycles 2 (no WWL at address 5; WWL5 and
+  WWL6 at address 6) and bit_errors 16 (row 5 read back as its start word 0xAAAA), so `decode_errors`
+  fails (and `decode_release`, -10 ns: the write to address 5 opens no WWL).
+- **Run times**, one core each, two at once on the 8-core machine with other runs beside them: the clean
+  `decode` run 4 min 48 s, DR2 4 min 36 s, DR5 4 min 43 s; the two faults together 9 min 19 s.
+
+### RD moves only when its bit does (the design review, DR10)
+
+- **RD glitched on every read of the bit read before.** The first cut's RD latch in `rf_rcol` was
+  transparent while RLE was high, and RLE opens one gate after CLK rise while RBL is still precharged: the
+  latch passed SO = 0 and every RD holding 1 that read 1 fell to 0 V, then rose again once RBL had
+  discharged (the design review, DR10: 1.043 mW at tt in `power` with an all-ones row read every cycle,
+  against the 1.0 mW row). Cause: the latch was enabled from the clock alone, not from the sense having
+  resolved.
+- **First fix tried, rejected: the whole latch opened late.** RLEQ = RLE AND (a replica column's sense
+  output through two inverters), a NAND and a driver into the 16 latch enables, the latch unchanged.
+  Single-column deck (one read column, the replica column and 13 more latch loads, ss -40 C, 1.62 V,
+  bounced, ngspice 45 run by hand in /work/runs/B, 2026-12-25): no dip, but RD of a 1 reached 50 %
+  2.23 ns after RWL at 90 % and RD of a 0 3.26 ns, against 1.08 ns for the first cut's 1: the replica path
+  took 0.9 ns after SO, and the first cut's 0 path (RLE's inverter, 0.42 um, into a 1.26 um clocked PMOS
+  driving the 6 um driver gate) had been hidden by an early RLE. About 5.3 ns of access at ss: over the
+  4.0 ns row.
+- **Fix: a latch that a 1 sets at once and that clears only once a replica column has resolved.** In
+  `rf_rcol` the set path (SO high, RLE high) pulls LB low and RD high as soon as the sense fires, as
+  before; the clear path (SO still low, RLEQB low) pulls LB high only once RLEQB falls; the feedback from
+  RD that holds LB low is cut by RLEQB, the one that holds it high by SO, so neither fights a path that
+  is driving. A 1 read after a 1 never clears. RLEQB comes from `rf_rrep`, the replica column: rf_rcol's
+  precharge, keeper and skewed sense on RBLR, which carries 16 `rf_repcell` (the bitcell's read stack
+  with its stored node tied to VDD, one a row at column 16, the far end of the RWL) and RBL's wire, and
+  RLEQB = NAND(RLE, SOR). The clear path is 4.0 um PMOS (1.26 um took 1.3 ns to raise LB at ss), the
+  NAND's NMOS 4.0 um and its RLE PMOS 8.0 um (RLEQB closes 0.55 ns after RLE at ss against 0.9 ns with
+  4.0 um). With RE low there is no RWL and RLE stays low, so RLEQB stays high and RD holds (DR3; the
+  pattern's RE-low cycle after the all-ones read). The RLEQB wire (85 um, 17 fF) and RBLR's (15.08 fF)
+  are in `rf_core`'s estimated loads; RWL is one cell longer (95 um, 19 fF).
+- **Margin** (tests/cases/blocks/rrep_margin_{ss,ff,tt}.sp, ngspice 45, 2026-12-25 18:30 UTC): nominal,
+  RLEQB falls 0.18 ns (ss -40 C bounced), 0.06 ns (ff -40 C) and 0.11 ns (tt) after a read column's SO at
+  50 %, and the clear then takes 0.7, 0.22 and 0.33 ns to move RD. A read stack with both devices' threshold
+  raised by the same amount (their gates driven that much below RWL and VDD), the replica nominal: at ss
+  200 mV dips RD 5.7 % and 210 mV 50 %; at tt 250 mV 1.4 % and 300 mV 34 %; at ff 300 mV 0.9 %. 200 mV is
+  5 sigma on each device (sigma-Vt about 39 mV at 0.84/0.15, the plan's 55 mV at 0.42/0.15 scaled by
+  area). Mismatch (the same decks less the column reading 0, the _mm sections, `.option seed=1..30`, every
+  device drawn, replica included): SO to
+  RLEQB at ss 202 +/- 53 ps (least 103), at ff 65 +/- 11 ps (least 47), at tt (20 seeds) 118 +/- 21 ps
+  (least 79); the largest dip 0.16 %. One ff sample (seed 14) first came out with every cell at Q = 0: its
+  operating point had failed (the tool notes, ngspice); the decks now start from `.ic` with `uic`, and seed 14 then
+  gave SO to RLEQB 65 ps, dip 0.13 %.
+- **Results.** `signoff sim signoff/theta_port.toml pattern --corner ss --at temp=-40 --at tck_ns=10 --out
+  /work/runs/B/ss2` (2026-12-25 18:48 UTC): bit_errors 0 of 560, cells flipped both ways 256, access
+  3.71 ns (a 0, cleared by RLEQB; a 1 3.26 ns, against 3.16 ns in the first cut; steps of the 1: CLK to REN
+  0.92, REN to RWL 1.20, RWL to SO 0.73, SO to RD 0.40 ns), rd_dip_pct 0.92 (row: at most 10), gaps
+  pre_rwl 1.68, rle_pre 0.55, rwl_wwl 1.14, wwl_release 1.14, wwl_waddr 1.85, rlatch 0.64 ns. The same
+  command with `--corner ff` (`--out /work/runs/B/ff`, 18:47 UTC): bit_errors 0, access 1.04 ns, rd_dip_pct
+  0.39, gaps pre_rwl 0.40, rle_pre 0.18 (0.38 ns in the first cut: RLEQB closes after RLE), rwl_wwl 0.50,
+  wwl_release 0.39, wwl_waddr 3.45, rlatch 0.26 ns. At ff 85 C (`--corner ff --at temp=85 --at tck_ns=10
+  --out /work/runs/B/ff85`, 19:13 UTC): bit_errors 0, rd_dip_pct 0.40, gap_rle_pre 0.21 ns, every other gap
+  0.28 ns or more. At tt -40 C with the 5 ns cycle (`--corner tt --at temp=-40 --at tck_ns=5 --out
+  /work/runs/B/tt5`, 19:13 UTC): bit_errors 0, access 1.68 ns, rd_dip_pct 0.52, every gap 0.27 ns or more.
+  `signoff sim signoff/theta_port.toml power --corner tt
+  --out /work/runs/B/power_tt` with the bench's new data (row 15 = 0xFFFF read every cycle, every write
+  flipping its row, 18:24 UTC): 0.892 mW (row: at most 1.0), first and last 8 cycles 0.892 and 0.895 mW;
+  RD stayed at 1.80 V over the 16 cycles measured.
+- The access at ss is now set by the clear of a 0 (3.71 ns, 0.29 ns under the row); the plan's budget
+  gave 0.6 ns from the sense to RD, and the clear takes about 0.9 ns from SO (RLEQB 0.2 ns, LB and RD
+  0.7 ns at the bounced 1.32 V). A 6.0 um clear path with a 6.0 um NAND took 0.1 ns off the 0 and put
+  0.06 ns on the 1 and 0.14 ns on RLEQB's closing at ss (the single-column deck): not taken.
+- **`rbl_hold`'s trip servos settle later.** `signoff sim signoff/theta_port.toml rbl_hold --corner ff
+  --out /work/runs/B/rbl_ff` (2026-12-25 19:06 UTC) stopped in its post script: "replica 1's servo does
+  not hold its sense output at mid-rail". Cause: SO now also drives the 4.0 um clear-path PMOS (1.26 um
+  before), so the servos that hold SO at mid-rail settle more slowly: their RBL still moves by 0.37, 1.13
+  and 4.60 mV after 6 ns (the script's SETTLE; it allows 1 mV), by 0.01, 0.04 and 0.30 mV after 10 ns.
+  Fix (in `measure/rbl_hold.py`): read the servos from 10 ns. With that on a copy of the script, the same
+  raw file gives trips of 1023.2 and 993.1 mV (nominal and bounced rails), margin_mv 798.6 and
+  margin_min_mv 789.3 (rows: at least 150). `standby` at ff (same date, `--out /work/runs/B/standby_ff`):
+  0.119 uA against 0.063 uA in the first cut (rows: at most 15 and 5), the clear-path and NAND devices'
+  leakage.
+
+### The drawn core (`layout/`, `make layout`)
+
+- **Stale cells read back.** A second build in the same folder read the previous build's `.mag` files back
+  and placed every cell twice (Magic reported 7,905 problems). Fix: `layout/rf_core.tcl` deletes
+  `build/layout/*.mag` and `*.ext` before it draws.
+- **Fingered series devices failed LVS.** MCP1 and MCP2 of the RD stage (4.0 um each, in series) were
+  drawn as two fingers each with separate middle nodes; netgen merges parallel devices but not parallel
+  series stacks. Fix: the middle nodes are contacted and joined (CP in `rf_rcol`, NX in `rf_rrep`).
+- **Strap rails out of date.** The rail positions in `rf_core.tcl` were a copy of those in
+  `rf_rcol.tcl`; when the read column's rows moved they left thin met1 slivers (rule m1.1). Fix: the rail
+  positions are defined once, in `rf_rcol.tcl`.
+- **Poly contact too close to p diffusion.** The kit asks 0.235 um there (0.19 um to n diffusion): the
+  cell's pfet row moved up 0.05 um.
+- **Sizes** (`make layout`, 2026-12-25 19:05 UTC): cell 2.77 x 5.32 um = 14.7 um2 (the plan: about 22 um2);
+  core 50.29 x 107.4 um, 5,407.4 um2 by the sign-off's figure `rf_core.area_um2` (the plan: 6,500 um2),
+  with the replica column and the read row. `signoff run signoff/rf_core.toml` (2026-12-25 19:35 UTC):
+  SIGNOFF PASS (drc, lvs, pex, and `core_rwl_rd` at tt, ss and ff).
+- **Extracted line capacitance against the first cut's estimates** (`build/extracted/rf_core.spice`, all
+  wire capacitance of the net to every other net, 2026-12-25; estimates of `scripts/gen_core.py`, 0.2 fF/um
+  on a 5.0 x 4.4 um cell): RBL 22.5 fF (estimate 15.08), WBL 16.4 to 17.7 fF (16.08), WBLB 14.0 to 18.0 fF
+  (16.08), RWL 12.9 fF (19), WWL 14.6 fF (18), RBLR 19.0 fF (15.08), RLEQB 57.8 fF (17). RBL is half again
+  the estimate and RLEQB over three times (a full-width met1 line and a met2 track in every read column);
+  the word lines are shorter than estimated (the cell is 2.77 um wide, not 5.0). The schematic that the
+  sign-off run simulates still carries the estimates (`signoff/pending`, `extracted_signoff`).
+- **Probing the extracted core (tool).** The sign-off maps a probe written as in the schematic,
+  `v(xdut.x1.n)`, onto the extraction's flat name `xdut.x1_n` only where the deck instantiates the drawn
+  cell itself: the macro decks reach rf_core one level down (`xdut.xcore.xc0_0.q`), and there the `.ic`
+  and `.save` names were left as written, so ngspice stopped with ".ic syntax error" (the pattern through
+  `signoff/theta_port_pex.toml` at ff, 2026-12-25 18:35 UTC; a direct instance in `benches/core_read.sp`
+  was mapped). Fix in the project: `scripts/gen_core.py` writes rf_core flat with the extraction's names
+  (Xc3_5's Q is `xc3_5_q`), and the decks and scripts probe those names, which exist in both netlists.
+
 ## Run times (DR7)
 
 - ngspice's subcircuit expansion of this macro (about 3,500 kit devices) takes about 11 s under
@@ -108,6 +247,25 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   corners at -40 and 85 C, and tt with a 5 ns cycle), 600 mismatch runs, `rbl_hold`, `standby`, `power`,
   pytest and the rebuilt views; SIGNOFF OPEN, exit 0. The limit is 120 minutes. `pattern_tt` is judged
   on the tt runs at -40 and 85 C that binding row 1 makes anyway, which saves a thirteenth transient.
+
+- **The extracted core, and why the sign-off run stays on the schematic.** The first 60 ns of the tt
+  85 C pattern with the 5 ns cycle (its run folder's deck with `.tran` cut to 60 ns, ngspice 45 by hand on
+  one core each, the two at once, 2026-12-25 19:27 UTC): 182 s with the schematic core, 263 s with the
+  extracted one (1.45 times). ngspice's own account (`rusage all`, the same decks, 19:32 to 19:48 UTC,
+  with other runs on the machine, so the seconds are longer than those above): the same steps, 3,065 and
+  3,050 time points of which 784 and 785 rejected, so the extraction adds no time steps; 20,624 against
+  21,054 equations, but 143,232 against 190,970 non-zeroes (the extraction's 9,621 capacitors, and 2,398
+  devices against 2,312: fingers drawn as devices), matrix load 138 against 225 s and factoring 23 against
+  61 s. Whole runs: the pattern at ff 1.98 V 85 C on the extracted core went over the bench's 20-minute
+  time-out at -40 C (now 45 minutes, a time-out only). With 12 macro transients of 12 to 15 minutes on the
+  schematic, 1.45 times as long puts CI on 2 cores past its 110 minutes, so the sign-off run (CI) still
+  judges the schematic with estimated loads and `signoff/theta_port_pex.toml` runs the same benches on the
+  extraction (`signoff/pending`, `extracted_signoff`). Not tried yet: merging the extraction's coupling
+  capacitors to ground, which would change what is signed off, and fewer drawn fingers.
+- **Run time of the whole machine's load.** Several helpers' runs at once on the 8-core machine (up to ten
+  ngspice runs, about 3 GB each) slowed each run by up to 1.7 times against the figures above, and one ran
+  out of memory (the kernel stopped an ngspice run at 19:34 UTC); timings here are from runs with at most
+  four at once unless said.
 
 ## Listed test misses
 
