@@ -33,40 +33,53 @@ NAND-gated bitline drivers that hold the bitlines until the write word line has 
 ## Results
 
 Every row of the specification (binding and stretch) and the project's own rows, as `signoff run
-signoff/theta_port.toml` judged them in the run named below (its `spec/table.md`). "On the schematic":
-the drawn core is not built yet, so the rows are judged on the schematic netlists with estimated wire
-loads, not on an extracted layout as the specification asks for its pattern, access and held-high
-rows; that and the model stand in `signoff/pending`. The run's verdict: SIGNOFF OPEN (not signed off): everything that failed is listed in
+signoff/theta_port.toml` judged them in the run named below (its `spec/table.md`). The sign-off run judges
+the schematic with estimated wire loads ("on the schematic"), not the extracted core that the
+specification asks for its pattern, access, held-high, standby and power rows: on the extracted core the
+macro transients take 1.45 times as long, past CI's budget (`signoff/pending`, `extracted_signoff`). The
+column "Extracted core" gives the same rows on the extraction of the drawn core, from separate runs:
+`make pex-pattern CORNER=ss` (ss 1.62 V -40 C, 2026-12-25 20:10 UTC), `signoff sim
+signoff/theta_port_pex.toml pattern --corner ff --at temp=85` (20:05 UTC) and `signoff sim
+signoff/theta_port_pex.toml rbl_hold standby power` (19:33 UTC), all on commit b599ae2's design. Two
+binding rows miss there: read access at ss (4.17 ns) and power at tt (1.022 mW); both stand in
+`signoff/pending`. The run's verdict: SIGNOFF OPEN (not signed off): everything that failed is listed in
 `signoff/pending`.
 
-Run: `bash .ci/run` (which runs `make test`, and so `signoff run -j 2 signoff/theta_port.toml`) on a
-clean clone of commit d5bd472 with an empty HOME, held to 2 cores (`taskset -c 0,1`), 2026-12-25 14:02 to
-15:25 UTC: 83 minutes in all. Temperatures are the corner's own unless the row names -40 and 85 C.
+Run: `bash .ci/run` (which runs `make test`: pytest, the rebuilt views, `make layout`, `signoff run
+signoff/rf_core.toml` and `signoff run -j 2 signoff/theta_port.toml` with its two planted faults) on a clean
+clone of commit b599ae2 with an empty HOME, held to 2 cores (`taskset -c 0,1`), 2026-12-25 20:01 to
+21:53 UTC: 6,651 s, 111 minutes in all, over the 110 minutes that CI on a 2-core machine allows
+(`signoff/pending`, `run_time`). Temperatures are the corner's own unless the row names -40 and 85 C.
+`signoff/rf_core.toml` in the same run: SIGNOFF PASS (drc, lvs, pex; `core_rwl_rd`).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Bits read back wrong over the whole pattern, with supply and ground bounce | at most 0 | 0 | bits | tt temp=-40 | 0 | 0 | met on the schematic |
-| Bits read back and compared: 16 address-unique words and their 16 inverses | at least 512 | 560 | bits | tt temp=-40 | 560 | 560 | met on the schematic |
-| Read access, from the clock edge that starts evaluation to valid RD, worst over the pattern | at most 4 | 3.1634 | ns | ss temp=-40 | 2.3979 | 3.1634 | met on the schematic |
-| Hold SNM of the 8T cell, mean of 30 mismatch samples, at 1.62 V | at least 200 | 536.96 | mV | sf temp=-40 vdd=1.62, mean of 30 samples | 536.96 | 681.06 | met on the schematic |
-| Hold SNM sigma of 30 samples; no mean exceeds vdd/2 = 810 mV, so a larger sigma already fails the 4-sigma goal | at most 152 | 12.76 | mV | sf temp=85 vdd=1.62, sigma of 30 samples | 10.684 | 12.76 | met on the schematic |
-| Write trip of the 8T cell, mean of 30 mismatch samples, at 1.62 V | at least 200 | 511.44 | mV | fs temp=-40 vdd=1.62, mean of 30 samples | 511.44 | 722.02 | met on the schematic |
-| Write trip sigma of 30 samples; no trip exceeds vdd = 1620 mV, so a larger sigma already fails the 4-sigma goal | at most 355 | 31.634 | mV | fs temp=85 vdd=1.62, sigma of 30 samples | 30.101 | 31.634 | met on the schematic |
-| Held-high RBL above the sense trip point at the end of evaluation, 15 leaking read stacks, bounce | at least 150 | 796.65 | mV | ff | 796.65 | 796.65 | met on the schematic |
-| Supply current with the clock stopped and the bitlines precharged, logic included | at most 15 | 0.062534 | uA | ff | 0.062534 | 0.062534 | met on the schematic |
-| Average power at 100 MHz, a read and a write every cycle, logic included | at most 1 | 0.84658 | mW | tt | 0.84658 | 0.84658 | met on the schematic |
-| Model's read access time against the extracted macro at the same corner | at most 10 |  | % |  |  |  | not measured |
-| The pattern at 200 MHz (5 ns cycle) | at most 0 | 0 | bits | tt tck_ns=5 | 0 | 0 | met on the schematic (stretch) |
-| Standby current, stretch target | at most 5 | 0.062534 | uA | ff | 0.062534 | 0.062534 | met on the schematic (stretch) |
-| Bits read back wrong over the whole pattern at the typical corner, with bounce | at most 0 | 0 | bits | tt temp=-40 | 0 | 0 | met on the schematic |
-| Cells read back both as 0 and as 1 by the pattern (second review, case 2) | at least 256 | 256 | cells | tt temp=-40 | 256 | 256 | met on the schematic |
-| PRE_B at 90 % before the read RWL at 10 % | at least 0.1 | 0.40143 | ns | ff temp=-40 | 0.40143 | 1.6763 | met on the schematic |
-| RD latch enable RLE below 10 % before PRE_B falls through 90 % | at least 0.1 | 0.37574 | ns | ff temp=-40 | 0.37574 | 0.89235 | met on the schematic |
-| RWL below 10 % before WWL opens past 10 % | at least 0.1 | 0.49935 | ns | ff temp=-40 | 0.49935 | 1.1394 | met on the schematic |
-| WWL below 10 % before the write drivers release their bitlines (WEND below 90 %), DR2 | at least 0.1 | 0.39298 | ns | ff temp=-40 | 0.39298 | 1.1418 | met on the schematic |
-| WWL below 10 % before a new write address, word or enable leaves the write flops | at least 0.1 | 1.8446 | ns | ss temp=-40 | 1.8446 | 3.4497 | met on the schematic |
-| RWL below 10 % and RLE closed before the read latches pass a new RA or RE (second review, case 1) | at least 0.1 | 0.25616 | ns | ff temp=-40 | 0.25616 | 0.66151 | met on the schematic |
-| Held-high RBL above the sense trip over the whole evaluation window, both bounce timings (DR9) | at least 150 | 789.34 | mV | ff | 789.34 | 789.34 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Extracted core (worst, where) | Status |
+|---|---|---|---|---|---|---|---|---|
+| Bits read back wrong over the whole pattern, with supply and ground bounce | at most 0 | 0 | bits | tt temp=-40 | 0 | 0 | 0 (ss -40 C; ff 85 C) | met on the schematic |
+| Bits read back and compared: 16 address-unique words and their 16 inverses | at least 512 | 560 | bits | tt temp=-40 | 560 | 560 | 560 (ss -40 C; ff 85 C) | met on the schematic |
+| Read access, from the clock edge that starts evaluation to valid RD, worst over the pattern | at most 4 | 3.7145 | ns | ss temp=-40 | 2.8472 | 3.7145 | **4.1655 at ss -40 C: missed** | met on the schematic |
+| Hold SNM of the 8T cell, mean of 30 mismatch samples, at 1.62 V | at least 200 | 536.96 | mV | sf temp=-40 vdd=1.62, mean of 30 samples | 536.96 | 681.06 | schematic by the specification | met on the schematic |
+| Hold SNM sigma of 30 samples; no mean exceeds vdd/2 = 810 mV, so a larger sigma already fails the 4-sigma goal | at most 152 | 12.76 | mV | sf temp=85 vdd=1.62, sigma of 30 samples | 10.684 | 12.76 | schematic by the specification | met on the schematic |
+| Write trip of the 8T cell, mean of 30 mismatch samples, at 1.62 V | at least 200 | 511.44 | mV | fs temp=-40 vdd=1.62, mean of 30 samples | 511.44 | 722.02 | schematic by the specification | met on the schematic |
+| Write trip sigma of 30 samples; no trip exceeds vdd = 1620 mV, so a larger sigma already fails the 4-sigma goal | at most 355 | 31.634 | mV | fs temp=85 vdd=1.62, sigma of 30 samples | 30.101 | 31.634 | schematic by the specification | met on the schematic |
+| Held-high RBL above the sense trip point at the end of evaluation, 15 leaking read stacks, bounce | at least 150 | 798.61 | mV | ff | 798.61 | 798.61 | 830.02 (ff) | met on the schematic |
+| Supply current with the clock stopped and the bitlines precharged, logic included | at most 15 | 0.11851 | uA | ff | 0.11851 | 0.11851 | 0.13083 (ff) | met on the schematic |
+| Average power at 100 MHz, a read and a write every cycle, logic included | at most 1 | 0.89222 | mW | tt | 0.89222 | 0.89222 | **1.0216 at tt: missed** | met on the schematic |
+| Model's read access time against the extracted macro at the same corner | at most 10 |  | % |  |  |  | not measured | not measured |
+| The pattern at 200 MHz (5 ns cycle) | at most 0 | 0 | bits | tt tck_ns=5 | 0 | 0 | not run | met on the schematic (stretch) |
+| Standby current, stretch target | at most 5 | 0.11851 | uA | ff | 0.11851 | 0.11851 | 0.13083 (ff) | met on the schematic (stretch) |
+| Bits read back wrong over the whole pattern at the typical corner, with bounce | at most 0 | 0 | bits | tt temp=-40 | 0 | 0 | not run at tt | met on the schematic |
+| Cells read back both as 0 and as 1 by the pattern (second review, case 2) | at least 256 | 256 | cells | tt temp=-40 | 256 | 256 | 256 (ss -40 C; ff 85 C) | met on the schematic |
+| Cells seen to flip both ways: written with the other value, then read back as it, to 1 and to 0 (DR11) | at least 256 | 256 | cells | tt temp=-40 | 256 | 256 | 256 (ss -40 C; ff 85 C) | met on the schematic |
+| Largest RD excursion from its rail, in % of the swing, in reads that return the bit read before (DR10) | at most 10 | 0.97676 | % | sf temp=-40 | 0.37841 | 0.97676 | 0.99004 (ss -40 C) | met on the schematic |
+| PRE_B at 90 % before the read RWL at 10 % | at least 0.1 | 0.40113 | ns | ff temp=-40 | 0.40113 | 1.6761 | 0.40696 (ff 85 C) | met on the schematic |
+| RD latches closed (RLE below 10 %, the replica's clear enable RLEQB above 90 %) before PRE_B falls through 90 % | at least 0.1 | 0.18293 | ns | ff temp=-40 | 0.18293 | 0.55152 | 0.13589 (ff 85 C) | met on the schematic |
+| RWL below 10 % before WWL opens past 10 % | at least 0.1 | 0.49616 | ns | ff temp=-40 | 0.49616 | 1.1354 | 0.53726 (ff 85 C) | met on the schematic |
+| WWL below 10 % before the write drivers release their bitlines (WEND below 90 %), DR2 | at least 0.1 | 0.39336 | ns | ff temp=-40 | 0.39336 | 1.1383 | 0.42171 (ff 85 C) | met on the schematic |
+| WWL below 10 % before a new write address, word or enable leaves the write flops | at least 0.1 | 1.8488 | ns | ss temp=-40 | 1.8488 | 3.4499 | 1.8506 (ss -40 C) | met on the schematic |
+| RWL below 10 % and the RD latches closed (RLE, RLEQB) before the read latches pass a new RA or RE (second review, case 1) | at least 0.1 | 0.25916 | ns | ff temp=-40 | 0.25916 | 0.64076 | 0.28493 (ff 85 C) | met on the schematic |
+| Cycles with a word line other than the addressed one open, or a word read back wrong (DR5) | at most 0 | 0 | cycles | tt | 0 | 0 | not run | met on the schematic |
+| WWL below 10 % before the bitline driven low leaves 10 %, at the bitlines themselves (DR2) | at least 0.1 | 0.78639 | ns | tt | 0.78639 | 0.78639 | not run | met on the schematic |
+| Held-high RBL above the sense trip over the whole evaluation window, both bounce timings (DR9) | at least 150 | 789.27 | mV | ff | 789.27 | 789.27 | 827.29 (ff) | met on the schematic |
 
 ## The drawn core
 
@@ -105,7 +118,7 @@ scripts and generators, a rebuild of every generated view (xschem netlists, the 
 SPICE, the pattern's stimulus, the benches' start files) for comparison, the layout with the core's own
 sign-off (`signoff run signoff/rf_core.toml`: drc, lvs, pex and the core's read time at tt, ss and ff), and
 `signoff run signoff/theta_port.toml` on as many cores as memory allows (`JOBS=N` to choose), planted
-faults included: 12 macro transients of 12 to 15 minutes each on the schematic, the `decode` bench and its two
+faults included: 12 macro transients of 12 to 28 minutes each on one core on the schematic (sf and fs the slowest), the `decode` bench and its two
 faulted reruns of about 5 minutes each; its time on 2 cores is in Results.
 
 **Tools the project needs:** ngspice 45, xschem, Yosys (with read_slang), Magic, Netgen and KLayout (for the

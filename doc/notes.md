@@ -208,6 +208,16 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   the estimate and RLEQB over three times (a full-width met1 line and a met2 track in every read column);
   the word lines are shorter than estimated (the cell is 2.77 um wide, not 5.0). The schematic that the
   sign-off run simulates still carries the estimates (`signoff/pending`, `extracted_signoff`).
+- **Two binding rows miss on the extracted core (open).** `make pex-pattern CORNER=ss` (ss 1.62 V -40 C,
+  bounced, 2026-12-25 20:10 UTC): read access 4.17 ns against the 4.0 ns row (3.71 ns on the schematic).
+  Cause: the drawn RBL carries 22.5 fF against the 15.08 fF estimate, so RWL to SO takes 0.94 ns against
+  0.73, and the access is set by the clear of a 0 (RLEQB from the replica, then LB and RD at the bounced
+  1.32 V: SO to RD 0.54 ns); a 1 takes 3.56 ns. `signoff sim signoff/theta_port_pex.toml power` at tt
+  (19:33 UTC): 1.022 mW against the 1.0 mW row (0.892 mW on the schematic): 16 read bitlines of 22.5 fF and
+  the replica's discharged every cycle with the all-ones data, and RLEQB's 57.8 fF. Not fixed yet; both
+  stand in `signoff/pending` (`extracted_signoff`) with these figures. Levers seen: a shorter RBL in the
+  drawing (its met1 runs the full read-row height past the read column), a faster clear path (a 6 um clear
+  took 0.1 ns off on the schematic), RLEQB on a narrower wire.
 - **Probing the extracted core (tool).** The sign-off maps a probe written as in the schematic,
   `v(xdut.x1.n)`, onto the extraction's flat name `xdut.x1_n` only where the deck instantiates the drawn
   cell itself: the macro decks reach rf_core one level down (`xdut.xcore.xc0_0.q`), and there the `.ic`
@@ -266,6 +276,18 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   ngspice runs, about 3 GB each) slowed each run by up to 1.7 times against the figures above, and one ran
   out of memory (the kernel stopped an ngspice run at 19:34 UTC); timings here are from runs with at most
   four at once unless said.
+
+- **CI total, this design**: 6,651 s (111 minutes) for `bash .ci/run` on a clean clone of commit b599ae2
+  with an empty HOME, held to 2 cores (`taskset -c 0,1`), 2026-12-25 20:01 UTC: exit 0, SIGNOFF OPEN for
+  `theta_port` (spec 6,029 s, faults 266 s) and SIGNOFF PASS for `rf_core` (its three `core_read` runs
+  332 s). Over the 110 minutes that CI on a 2-core machine allows. The pattern pairs took 13 to 14 minutes
+  at tt, ss and ff, 22 minutes at sf and 28 at fs (each pair two runs at once, one a core); the sf and fs
+  runs store no more time points than the others (13,255 to 15,042 rows against 14,718 at tt in the first
+  cut), and over their first 80 ns sf and tt take the same time, 2,563 and 2,824 time points, 11,796 and
+  12,087 iterations (`rusage all` on copies of the CI's run folders cut to 80 ns, ngspice by hand on one
+  core each, 21:26 UTC): where the extra time falls is not found yet. Saving every cell's Q (256 more
+  vectors) costs nothing measurable (the first 60 ns of the tt 5 ns pattern with and without: 240 and
+  245 s, 21:12 UTC).
 
 ## Listed test misses
 
