@@ -106,7 +106,8 @@ access step, rd_dip_pct, each window's smallest gap) on the schematic; one run t
 one core. `make layout` draws the core from `layout/*.tcl` in batch Magic (build/layout/rf_core.gds, never
 committed) and runs the sign-off's drc, lvs and pex on it (`signoff/rf_core.toml`): about 10 seconds.
 `make pex-pattern CORNER=ff` runs the same pattern on the extracted core (`signoff/theta_port_pex.toml`)
-at the corner's own supply and temperature and prints its figures: 25 to 35 minutes on one core with two other runs beside it (2026-12-25). `make mc BLOCK=cell
+at the corner's own supply and temperature and prints its figures, exiting 1 when a row misses (at ss it
+does: read access 4.17 ns); 25 to 35 minutes on one core with two other runs beside it (2026-12-25). `make mc BLOCK=cell
 SEEDS=30` shows the sign-off's mean and sigma of the cell's hold SNM and write trip under mismatch, and
 mean less 4 sigma worked from them, by default where the specification's rows hold them (every corner, -40
 and 85 C, 1.62 V; CORNER, VDD and TEMP on the command line narrow it; about 4 minutes); it judges nothing
