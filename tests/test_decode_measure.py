@@ -26,6 +26,7 @@ sys.path.insert(0, str(ROOT / "measure"))
 sys.path.insert(0, str(ROOT / "tests" / "cases" / "measure"))
 import decode  # noqa: E402
 from pattern_waves import write_raw  # noqa: E402
+import deck_text  # noqa: E402
 
 VDD, TCK, BOUNCE = 1.8, 10.0, 0.15
 WIDTH, CLK_WIDTH, STEP = 0.2, 0.1, 0.01
@@ -129,17 +130,7 @@ def check(figures, expect, abs_ns=1e-9):
 
 
 def bench_saves():
-    names, inside = [], False
-    for line in (ROOT / "benches" / "decode.sp").read_text().splitlines():
-        if line.lower().startswith(".save"):
-            inside, line = True, line[5:]
-        elif inside and line.startswith("+"):
-            line = line[1:]
-        else:
-            inside = False
-            continue
-        names += [n.lower() for n in line.split()]
-    return names
+    return deck_text.saves(ROOT / "benches" / "decode.sp")
 
 
 @pytest.fixture(scope="module")
@@ -253,14 +244,6 @@ def test_clk_edge_more_than_1ns_off_raises():
 
 # main(): the post script as the bench calls it, on raw files written from the synthetic waves.
 
-def parse(stdout):
-    out = {}
-    for line in stdout.splitlines():
-        found = re.fullmatch(r"(\w+) = (\S+)", line)
-        assert found, f"unparsed line {line!r}"
-        out[found.group(1)] = float(found.group(2))
-    return out
-
 
 def test_main_prints_the_figures(tmp_path, flat):
     write_raw(tmp_path / "decode.raw", flat)
@@ -268,7 +251,7 @@ def test_main_prints_the_figures(tmp_path, flat):
     run = subprocess.run([sys.executable, str(ROOT / "measure" / "decode.py")], env=env, cwd=tmp_path,
                          capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stderr
-    check(parse(run.stdout), CLEAN, abs_ns=1e-5)
+    check(deck_text.figures(run.stdout), CLEAN, abs_ns=1e-5)
 
 
 @pytest.mark.parametrize("case", ["missing_vector", "stops_early", "missed_edge", "no_file"])

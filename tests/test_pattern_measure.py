@@ -3,7 +3,6 @@ piecewise-linear edges built by tests/cases/measure/pattern_waves.py from the ti
 tests/cases/measure/pattern_timing.json, keyed as benches/pattern.sp saves them."""
 import os
 import pathlib
-import re
 import subprocess
 import sys
 
@@ -13,6 +12,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
 sys.path.insert(0, str(ROOT / "tests" / "cases" / "measure"))
+import deck_text  # noqa: E402
 import pattern  # noqa: E402
 import pattern_def as pd  # noqa: E402
 import pattern_waves as pw  # noqa: E402
@@ -69,19 +69,7 @@ def bounced():
 
 def bench_saves():
     """The deck's .save names, with those of the start file it includes (benches/pattern_ic.inc)."""
-    deck = (ROOT / "benches" / "pattern.sp").read_text().splitlines()
-    deck += (ROOT / "benches" / "pattern_ic.inc").read_text().splitlines()
-    names, inside = [], False
-    for line in deck:
-        if line.lower().startswith(".save"):
-            inside, line = True, line[5:]
-        elif inside and line.startswith("+"):
-            line = line[1:]
-        else:
-            inside = False
-            continue
-        names += [n.lower() for n in line.split()]
-    return names
+    return deck_text.saves(ROOT / "benches" / "pattern.sp", ROOT / "benches" / "pattern_ic.inc")
 
 
 def test_builder_keys_are_the_bench_saves(flat):
@@ -302,14 +290,6 @@ def test_rlatch_window_counts_re_alone_in_the_re_low_cycle(early):
 
 # main(): the post script as the bench calls it, on raw files written from the synthetic waves.
 
-def parse(stdout):
-    out = {}
-    for line in stdout.splitlines():
-        found = re.fullmatch(r"(\w+) = (\S+)", line)
-        assert found, f"unparsed line {line!r}"
-        out[found.group(1)] = float(found.group(2))
-    return out
-
 
 def test_main_prints_the_figures(tmp_path, flat):
     pw.write_raw(tmp_path / "pattern.raw", flat)
@@ -317,7 +297,7 @@ def test_main_prints_the_figures(tmp_path, flat):
     run = subprocess.run([sys.executable, str(ROOT / "measure" / "pattern.py")], env=env, cwd=tmp_path,
                          capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stderr
-    check(parse(run.stdout), EXPECT, abs_ns=1e-5)
+    check(deck_text.figures(run.stdout), EXPECT, abs_ns=1e-5)
 
 
 @pytest.mark.parametrize("case", ["missing_vector", "stops_early", "missed_edge", "no_file", "truncated"])
