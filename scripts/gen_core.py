@@ -1,8 +1,8 @@
 """Writes cells/rf_core.spice: the 16x16 array of rf_bitcell, each cell its own instance (so each draws its
 own mismatch), the row of 16 rf_rcol, and the replica read column (the design review, DR10): one rf_repcell a
 row at the far end of its RWL (column 16, past the last data column, so it sees the slowest RWL) on RBLR, and
-rf_rrep, whose RLEQB lets the 16 RD latches clear only once the replica has resolved; with estimated wire loads
-until the core is drawn.
+rf_rrep, whose RLEQB lets the 16 RD latches clear only once the replica has resolved; with estimated wire loads,
+which the sign-off run simulates while it judges the schematic (the drawn core's LVS reference drops them).
 
 The subcircuit is written flat: each leaf instance's devices are copied from the leaf's netlist in cells/, an
 inner net N of instance Xname becoming xname_n (Xc3_5's Q is xc3_5_q), as the sign-off's extraction of the drawn

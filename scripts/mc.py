@@ -14,7 +14,8 @@ condition, and over every condition the lowest mean less 4 times the largest sig
 binding rows 3 and 4 ask for mean minus 4 sigma; its goals take the lowest mean and the largest sigma).
 Judging those against the limits is the sign-off's, not this script's.
 
-Exit status: 1 when a `signoff sim` command fails or a mean or sigma row can't be read from its output;
+Exit status: 1 when a `signoff sim` command exits non-zero (it does when a run fails, and when a row it
+judges misses: that verdict is the sign-off's, passed on) or a mean or sigma row can't be read from its output;
 0 otherwise.
 """
 import re
