@@ -2,7 +2,7 @@
 #   make sim CORNER=ss VDD=1.62 TEMP=-40   the whole macro's pattern in ngspice, with bounce, on the schematic
 #   make mc BLOCK=cell SEEDS=30            hold SNM and write trip of the cell under mismatch
 #   make layout                            the drawn core: Magic Tcl to GDS, then DRC, LVS and extraction
-#   make pex-pattern CORNER=ff             the pattern on the extracted core (signoff/theta_port_pex.toml)
+#   make pex-pattern CORNER=ff             the pattern on the extracted core, as the sign-off runs it
 #   make model                             not built yet: it says so and fails
 #   make netlists                          regenerate every generated view in place
 #   make test                              pytest, rebuild-and-compare, the layout, and both sign-off runs
@@ -34,10 +34,10 @@ JOBS ?= $(shell n=$$(nproc); m=$$(awk '/MemAvailable/ {print int($$2 / 3500000)}
 SCHEMATICS := $(wildcard cells/rf_*.sch)
 REBUILT := build/rebuilt
 
-.PHONY: sim mc layout pex-pattern model netlists rebuilt test pytest signoff signoff-core install
+.PHONY: sim mc gds extract layout pex-pattern model netlists rebuilt test pytest signoff signoff-core install
 
 sim:
-	signoff sim $(CONFIG) pattern --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --at tck_ns=$(TCK)
+	signoff sim $(CONFIG) pattern --schematic --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --at tck_ns=$(TCK)
 
 # Hold SNM and write trip under mismatch, by default where the specification's rows hold them: every corner,
 # -40 and 85 C, 1.62 V. CORNER, VDD and TEMP given on the command line (comma lists allowed) narrow it.
@@ -48,22 +48,31 @@ mc:
 	@[ "$(BLOCK)" = cell ] || { echo "make mc: BLOCK=$(BLOCK) has no mismatch bench; only BLOCK=cell" >&2; exit 2; }
 	$(PYTHON) scripts/mc.py $(CONFIG) $(MC_CORNER) $(MC_VDD) $(MC_TEMP) $(SEEDS) --jobs 2
 
-# The drawn core: layout/rf_core.tcl in batch Magic writes build/layout/rf_core.gds (and the LVS reference
-# build/layout/rf_core.spice), then the sign-off's drc, lvs and pex judge it (signoff/rf_core.toml).
-layout:
+# The drawn core: layout/rf_core.tcl in batch Magic writes build/layout/rf_core.gds.
+gds:
 	@mkdir -p build/layout; rm -f build/layout/rf_core.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/rf_core.tcl \
 	  < /dev/null > build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log >&2; exit 1; }
-	@test -s build/layout/rf_core.gds || { echo "make layout: no build/layout/rf_core.gds" >&2; exit 1; }
+	@test -s build/layout/rf_core.gds || { echo "make gds: no build/layout/rf_core.gds" >&2; exit 1; }
+
+# The netlist that the macro's sign-off simulates for rf_core (signoff/theta_port.toml, its `extracted`): the
+# sign-off's own extraction (`signoff extract`, Magic, matched against cells/rf_core.spice), with couplings
+# under 0.1 fF moved to ground at both ends (scripts/pex_reduce.py; doc/notes.md, Run times).
+extract: gds
+	signoff extract signoff/rf_core.toml rf_core
+	$(PYTHON) scripts/pex_reduce.py build/extracted/rf_core.spice build/layout/rf_core.pex.spice --keep-ff 0.1
+
+# The drawn core's drc, lvs and pex (signoff/rf_core.toml, group drawn), and the netlist above.
+layout: extract
 	signoff run signoff/rf_core.toml --only drawn | tee build/layout/signoff.log; \
 	  last=$$(tail -n 1 build/layout/signoff.log); \
 	  case "$$last" in "SIGNOFF PARTIAL"*|"SIGNOFF PASS"*) ;; *) echo "make layout: $$last" >&2; exit 1;; esac; \
 	  ! grep -q '^FAIL' build/layout/signoff.log
 
-# The pattern on the extracted core (signoff/theta_port_pex.toml), at the corner's own supply and temperature
-# unless given, as `make sim`; prints the sign-off's figures.
-pex-pattern: layout
-	signoff sim signoff/theta_port_pex.toml pattern --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) \
+# The pattern on the extracted core, as the sign-off runs it, at the corner's own supply and temperature unless
+# given; prints the sign-off's figures.
+pex-pattern: extract
+	signoff sim $(CONFIG) pattern --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) \
 	  --at tck_ns=$(TCK) --out build/pex-pattern
 
 model:
@@ -88,13 +97,13 @@ install:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extract
 	mkdir -p build; signoff run -j $(JOBS) $(CONFIG) | tee build/signoff.log; \
 	  last=$$(tail -n 1 build/signoff.log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make signoff: $$last" >&2; exit 1;; esac
 
 # The core's own sign-off: drc, lvs, pex and its read row (core_rwl_rd) at tt, ss and ff.
-signoff-core: layout
+signoff-core: extract
 	signoff run signoff/rf_core.toml | tee build/signoff_core.log; \
 	  last=$$(tail -n 1 build/signoff_core.log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make signoff-core: $$last" >&2; exit 1;; esac

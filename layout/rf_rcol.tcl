@@ -1,9 +1,10 @@
 # rf_rcol: the read column under one cell column (cells/rf_rcol.spice), 2.77 um wide like rf_bitcell, its top edge
 # on the array's bottom edge (y = 0 here, the rows go down). Devices stand in rows of horizontal diffusion with
 # vertical gates; every signal goes to its own met2 track, one per net across the column:
-#   SO -0.8, RLEQB -0.4, RBL 0 (the cell column's own line coming down), LB +0.4, RD +0.8
-# (x in um from the centre line). Full-width met1: VSS rails (top, under the nfet rows), RLE, PRE_B, RLEQB (from
-# the replica read column), VDD rails.
+#   SO -0.8, RBL 0 (the cell column's line at +0.62 comes down and jogs onto it under the top tap), LB +0.4,
+#   RD +0.8
+# (x in um from the centre line); -0.4 holds only RLEQB's upper via stack. Full-width met1: VSS rails (top, under
+# the nfet rows), RLE, PRE_B, VDD rails; full-width met4: the two RLEQB rails (rleqb_rails).
 # Supplies reach each row's source contacts in li from the tap beside it; each gate has its contact in the gap
 # beside its row, one contact level per track it goes to.
 set RCOL_H 22.28
@@ -12,6 +13,53 @@ set RCOL_VSS_RAILS {{-4.29 0.16}}
 set RCOL_VDD_RAILS {{-10.23 0.16} {-16.895 0.16} {-21.92 0.16}}
 set RCOL_RLE -1.885
 set RCOL_PRE_B -7.545
+
+# RLEQB, from the replica read column to the two clear-path gates of each column (XMFN2 in Rn3, XMCP2 in Rp3): two
+# met4 rails across the whole read row, each right over its gates' contact, reached by a via stack (via1 from the
+# caller's met1, via2 on a met2 pad, via3 on a met3 pad of met3's least area): the upper one in the RLEQB slot
+# (-0.41), the lower one on the centre line, below the end of the RBL track. In met1 across the row and met2 down
+# each column it took 57.8 fF, 17.5 of them from the 16 columns' SO tracks beside it; in met3 rails 41.4 fF, in
+# met4 39.2; with the XMFN2 contact moved up under its row, 36.0, of which about 1.8 a column is the clear-path
+# gates' own poly, contacts and pads. The design review's DR10 puts this net in the read access of a 0.
+set RCOL_RLEQB_Y {-5.445 -13.585}
+proc rleqb_rails {} {
+    global CELL_W RCOL_RLEQB_Y
+    set hw [expr {$CELL_W / 2.0}]
+    foreach yc $RCOL_RLEQB_Y xc {-0.41 0.0} {
+        R m2    [expr {$xc - 0.14}] [expr {$yc - 0.185}] [expr {$xc + 0.14}] [expr {$yc + 0.185}]
+        R v2    [expr {$xc - 0.14}] [expr {$yc - 0.14}]  [expr {$xc + 0.14}] [expr {$yc + 0.14}]
+        R m3    [expr {$xc - 0.17}] [expr {$yc - 0.36}]  [expr {$xc + 0.17}] [expr {$yc + 0.36}]
+        R v3    [expr {$xc - 0.16}] [expr {$yc - 0.16}]  [expr {$xc + 0.16}] [expr {$yc + 0.16}]
+        R m4    -$hw  [expr {$yc - 0.165}] $hw   [expr {$yc + 0.165}]
+    }
+}
+
+# A supply tap across the column, centred on yc: p tap (VSS) or n tap (VDD), 0.36 high, inset 0.18 from the sides,
+# with its li, contacts and a full-width met1 rail 0.32 high (which the straps of rf_core join).
+proc tap_strip {kind yc} {
+    global CELL_W
+    set hw [expr {$CELL_W / 2.0}]
+    if {$kind eq "VSS"} { set sd psd; set sc psc } else { set sd nsd; set sc nsc }
+    R $sd   -1.205 [expr {$yc - 0.18}]  1.205 [expr {$yc + 0.18}]
+    R $sc   -1.00  [expr {$yc - 0.085}] 1.00  [expr {$yc + 0.085}]
+    R li    -1.205 [expr {$yc - 0.19}]  1.205 [expr {$yc + 0.19}]
+    R mcon  -1.00  [expr {$yc - 0.085}] 1.00  [expr {$yc + 0.085}]
+    R m1    -$hw   [expr {$yc - 0.16}]  $hw   [expr {$yc + 0.16}]
+}
+
+# The four-finger p row of Rp3 (XMCP1 and XMCP2) and of the replica's XMNP1 (the same pitch and place): fingers
+# W 2.0, L 0.2, 0.49 apart, from under the row up to -13.96, where the callers join and contact them; five
+# contact columns (x -0.98, -0.49, 0, 0.49, 0.98), kept 0.235 under a gate contact at -14.21, with their li.
+proc p4_row {} {
+    R pdiff -1.125 -16.445 1.125 -14.445
+    foreach x {-0.98 -0.49 0.0 0.49 0.98} {
+        R pdc   [expr {$x - 0.085}] -16.385 [expr {$x + 0.085}] -14.60
+        R li    [expr {$x - 0.085}] -16.465 [expr {$x + 0.085}] -14.52
+    }
+    foreach x {-0.735 -0.245 0.245 0.735} {
+        R poly  [expr {$x - 0.10}] -16.575 [expr {$x + 0.10}] -13.96
+    }
+}
 
 # The sense rows (the VSS tap on the array's edge, XMSN, XMPRE with the keeper, XMSP), the supply taps and the
 # full-width rails are drawn by read_sense_rows, which the replica read column (rf_rrep) shares.
@@ -47,6 +95,7 @@ proc read_sense_rows {} {
     R mcon  -0.665 -1.48 -0.495 -1.31
     R m1    -0.695 -1.555 0.16 -1.235
     R v1    -0.13  -1.525 0.13 -1.265
+    R m2    -0.13  -1.555 0.13 -1.235
     R m1    -$hw   -2.00 $hw   -1.77   ;# RLE
 
     # --- PRE_B rail and the gate contacts of Rp1 ---
@@ -81,13 +130,10 @@ proc read_sense_rows {} {
     R mcon  -0.385 -9.10 -0.215 -8.93
     R m1    -0.415 -9.175 0.16 -8.855
     R v1    -0.13  -9.145 0.13 -8.885
+    R m2    -0.13  -9.175 0.13 -8.855
 
     # --- VDD tap between Rp1 and Rp2 ---
-    R nsd   -1.205 -10.41 1.205 -10.05
-    R nsc   -1.00  -10.315 1.00 -10.145
-    R li    -1.205 -10.42 1.205 -10.04
-    R mcon  -1.00  -10.315 1.00 -10.145
-    R m1    -$hw   -10.39 $hw   -10.07
+    tap_strip VDD -10.23
 
     # --- Rp2: XMSP, the sense inverter's strong pull-up (W 4.0 as two fingers of 2.0, L 0.2):
     #     SO | RBL | VDD | RBL | SO ---
@@ -113,24 +159,15 @@ proc read_sense_rows {} {
     R m1    -0.13  -13.205 0.13 -12.885
     R v1    -0.13  -13.175 0.13 -12.915
     R m2    -0.13  -13.205 0.13 -12.885
-    R m2    -0.13  -13.205 0.13 0.00    ;# RBL, from the array
-
-    # --- RLEQB rail (from the replica read column) ---
-    R m1    -$hw   -13.745 $hw -13.425  ;# RLEQB
+    R m2    -0.07  -13.205 0.07 -0.16   ;# RBL, from the array's line at x 0.62 by a jog under the tap
+    R m2    -0.07  -0.30 0.69 -0.16
+    R m2     0.55  -0.30 0.69 0.00
 
     # --- VDD tap between Rp3 and Rp4 ---
-    R nsd   -1.205 -17.075 1.205 -16.715
-    R nsc   -1.00 -16.98 1.00 -16.81
-    R li    -1.205 -17.085 1.205 -16.705
-    R mcon  -1.00 -16.98 1.00 -16.81
-    R m1    -$hw -17.055 $hw -16.735
+    tap_strip VDD -16.895
 
     # --- VDD tap on the bottom edge ---
-    R nsd   -1.205 -22.1 1.205 -21.74
-    R nsc   -1.00 -22.005 1.00 -21.835
-    R li    -1.205 -22.11 1.205 -21.73
-    R mcon  -1.00 -22.005 1.00 -21.835
-    R m1    -$hw -22.08 $hw -21.76
+    tap_strip VDD -21.92
 
 }
 
@@ -138,6 +175,7 @@ proc draw_rf_rcol {} {
     global X0 Y0 CELL_W RCOL_H
     new_cell rf_rcol
     read_sense_rows
+    rleqb_rails
     set hw [expr {$CELL_W / 2.0}]
 
     # --- RLE: XMCN1's gate, contacted on the RLE rail between Rn1 and Rn2 ---
@@ -168,11 +206,7 @@ proc draw_rf_rcol {} {
     R m2    -0.93  -2.46 -0.67 -2.14
 
     # --- VSS tap between Rn2 and Rn3 ---
-    R psd   -1.205 -4.47 1.205 -4.11
-    R psc   -1.00  -4.375 1.00 -4.205
-    R li    -1.205 -4.48 1.205 -4.10
-    R mcon  -1.00  -4.375 1.00 -4.205
-    R m1    -$hw   -4.45 $hw   -4.13
+    tap_strip VSS -4.29
 
     # --- Rn3: XMFN2 (RLEQB) and XMFN1 (RD) in series, W 0.42, then XMDRN (LB), W 1.5 on the wide part:
     #     LB | RLEQB | FN | RD | VSS | LB | RD ---
@@ -192,15 +226,15 @@ proc draw_rf_rcol {} {
     R m1     0.67  -5.11 0.93 -4.79
     R v1     0.67  -5.08 0.93 -4.82
     R m2     0.67  -5.11 0.93 -4.79
-    # Gates, contacted below: RLEQB and LB on one level, RD on the next.
-    R poly  -0.40  -6.68 -0.25 -4.61
-    R poly  -0.50  -6.68 -0.23 -6.35
-    R pc    -0.45  -6.60 -0.28 -6.43
-    R li    -0.45  -6.68 -0.28 -6.35
-    R mcon  -0.45  -6.60 -0.28 -6.43
-    R m1    -0.53  -6.675 -0.25 -6.355
-    R v1    -0.53  -6.645 -0.27 -6.385
-    R m2    -0.53  -6.675 -0.27 -6.355
+    # Gates, contacted below: RLEQB right under the row (0.205 from the diffusion, 0.17 of li from the LB contact's),
+    # up to the upper RLEQB rail (rleqb_rails); LB one level lower, RD on the next.
+    R poly  -0.40  -5.615 -0.25 -4.61
+    R poly  -0.50  -5.615 -0.23 -5.285
+    R pc    -0.45  -5.535 -0.28 -5.365
+    R li    -0.45  -5.615 -0.28 -5.285
+    R mcon  -0.45  -5.535 -0.28 -5.365
+    R m1    -0.53  -5.605 -0.25 -5.285
+    R v1    -0.53  -5.575 -0.27 -5.315
     R poly   0.505 -6.68 0.655 -4.61
     R poly   0.445 -6.68 0.715 -6.35
     R pc     0.495 -6.60 0.665 -6.43
@@ -218,13 +252,14 @@ proc draw_rf_rcol {} {
     R v1     0.67  -7.185 0.93 -6.925
     R m2     0.67  -7.215 0.93 -6.895
 
-    # --- gate contacts of Rp3 (RLEQB from its rail) ---
-    R v1    -0.53  -13.715 -0.27 -13.455
-    R m2    -0.53  -13.745 -0.27 -13.425
-    R poly  -0.835 -13.75 0.835 -13.42   ;# joins both XMCP2 fingers (RLEQB)
+    # --- gate contacts of Rp3: RLEQB up to the lower RLEQB rail (rleqb_rails), then SO ---
+    R poly  -0.835 -13.57 0.835 -13.42   ;# joins both XMCP2 fingers (RLEQB), at poly's least width over the n-well
+    R poly  -0.135 -13.75 0.135 -13.42   ;# the contact's pad
     R pc    -0.085 -13.67 0.085 -13.50
     R li    -0.085 -13.75 0.085 -13.42
     R mcon  -0.085 -13.67 0.085 -13.50
+    R m1    -0.16  -13.745 0.16 -13.425
+    R v1    -0.13  -13.715 0.13 -13.455
     R poly  -0.345 -14.29 0.345 -13.96   ;# joins both XMCP1 fingers (SO)
     R pc    -0.085 -14.21 0.085 -14.04
     R li    -0.085 -14.29 0.085 -13.96
@@ -236,21 +271,10 @@ proc draw_rf_rcol {} {
     # --- Rp3: XMCP1 (SO) and XMCP2 (RLEQB) in series, W 4.0 each as two fingers of 2.0, L 0.2, sharing
     #     the VDD contact: LB | RLEQB | CP | SO | VDD | SO | CP | RLEQB | LB. The two CP nodes are contacted
     #     and joined, so that the fingers are parallel devices, as in the schematic. ---
-    R pdiff -1.125 -16.445 1.125 -14.445
-    R pdc   -1.065 -16.385 -0.895 -14.505  ;# LB
-    R pdc   -0.575 -16.385 -0.405 -14.505  ;# CP
-    R pdc   -0.085 -16.385 0.085 -14.60    ;# VDD, kept 0.23 under the SO contact
-    R pdc    0.405 -16.385 0.575 -14.505   ;# CP
-    R pdc    0.895 -16.385 1.065 -14.505   ;# LB
-    R poly  -0.835 -16.575 -0.635 -13.42
-    R poly  -0.345 -16.575 -0.145 -13.96
-    R poly   0.145 -16.575 0.345 -13.96
-    R poly   0.635 -16.575 0.835 -13.42
-    R li    -1.065 -16.465 -0.895 -14.425
-    R li    -0.575 -16.465 -0.405 -14.425
-    R li    -0.085 -17.085 0.085 -14.52
-    R li     0.405 -16.465 0.575 -14.425
-    R li     0.895 -16.465 1.065 -14.425
+    p4_row
+    R poly  -0.835 -13.96 -0.635 -13.42   ;# the XMCP2 fingers on up to their join
+    R poly   0.635 -13.96 0.835 -13.42
+    R li    -0.085 -17.085 0.085 -14.52   ;# VDD down to the tap
     R mcon  -0.575 -15.02 -0.405 -14.85
     R mcon   0.405 -15.02 0.575 -14.85
     R m1    -0.605 -15.095 0.605 -14.775   ;# CP
@@ -320,7 +344,6 @@ proc draw_rf_rcol {} {
 
     # --- met2 tracks ---
     R m2    -0.87  -20.40 -0.73 -0.70     ;# SO
-    R m2    -0.47  -13.745 -0.33 -6.355   ;# RLEQB
     R m2     0.33  -21.42 0.47 -3.025     ;# LB
     R m2     0.73  -$RCOL_H 0.87 -4.79    ;# RD, down to the bottom edge
     save_cell rf_rcol

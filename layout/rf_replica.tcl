@@ -1,5 +1,5 @@
 # The replica column, added to rf_core by layout/rf_core.tcl: 16 rf_repcell at the far end of the RWLs (after
-# column 15), mirrored row by row as the cells are, over one rf_rrep, whose RLEQB rail runs under the 16 rf_rcol.
+# column 15), mirrored row by row as the cells are, over one rf_rrep, whose RLEQB rails run under the 16 rf_rcol.
 source $ROOT/layout/rf_repcell.tcl
 source $ROOT/layout/rf_rrep.tcl
 

@@ -2,11 +2,13 @@
 # Its sense rows (XMSN, XMPRE with the keeper, XMSP), taps and rails are rf_rcol's (read_sense_rows), so the
 # replica sense node SOR sees what a column's SO sees; below them, the gate that gives RLEQB = NAND(SOR, RLE):
 # XMNN1 (SOR) over XMNN2 (RLE), W 4.0 each, and XMNP1 (RLE, W 8.0) beside XMNP2 (SOR, W 0.42).
-# met2 tracks (x in um from the centre line): SOR -0.8, RLEQB -0.4, RBLR 0, RLE +0.8.
+# met2 tracks (x in um from the centre line): SOR -0.8, RLEQB -0.4, RBLR 0, RLE +0.8; RLEQB goes up to the two
+# met4 rails (rleqb_rails) that run under the 16 rf_rcol. Taps and the four-finger p row are rf_rcol's procs.
 proc draw_rf_rrep {} {
-    global X0 Y0 CELL_W RCOL_H
+    global X0 Y0 CELL_W RCOL_H RCOL_RLEQB_Y
     new_cell rf_rrep
     read_sense_rows
+    rleqb_rails
     set hw [expr {$CELL_W / 2.0}]
 
     # --- the NAND's gate contacts above its nfet row: SOR (outer fingers, far level) to the SOR track, RLE
@@ -53,15 +55,12 @@ proc draw_rf_rrep {} {
     R m2    -0.53  -4.31 -0.27 -3.99
 
     # --- VSS tap under the NAND's nfet row ---
-    R psd   -1.205 -5.745 1.205 -5.385
-    R psc   -1.00  -5.65 1.00 -5.48
-    R li    -1.205 -5.755 1.205 -5.375
-    R mcon  -1.00  -5.65 1.00 -5.48
-    R m1    -$hw   -5.725 $hw -5.405
+    tap_strip VSS -5.565
 
-    # --- RLEQB from its rail's tap, and the XMNP1 gate contact (RLE, to the RLE track) ---
-    R v1    -0.53  -13.715 -0.27 -13.455
-    R m2    -0.53  -13.745 -0.27 -13.425
+    # --- the RLEQB track over to the lower rail's via stack on the centre line ---
+    set yl [lindex $RCOL_RLEQB_Y 1]
+    R m2    -0.47  [expr {$yl - 0.185}] 0.0 [expr {$yl + 0.185}]
+    # --- the XMNP1 gate contact (RLE, to the RLE track) ---
     R poly  -0.835 -14.29 0.835 -13.96   ;# joins the four XMNP1 fingers
     R pc     0.615 -14.21 0.785 -14.04
     R li     0.615 -14.29 0.785 -13.96
@@ -71,21 +70,9 @@ proc draw_rf_rrep {} {
     R m2     0.67  -14.285 0.93 -13.965
 
     # --- XMNP1 (RLE, W 8.0 as four fingers of 2.0, L 0.2): RLEQB | RLE | VDD | RLE | RLEQB | RLE | VDD | RLE | RLEQB ---
-    R pdiff -1.125 -16.445 1.125 -14.445
-    R pdc   -1.065 -16.385 -0.895 -14.60
-    R pdc   -0.575 -16.385 -0.405 -14.60
-    R pdc   -0.085 -16.385 0.085 -14.60
-    R pdc    0.405 -16.385 0.575 -14.60
-    R pdc    0.895 -16.385 1.065 -14.60
-    R poly  -0.835 -16.575 -0.635 -13.96
-    R poly  -0.345 -16.575 -0.145 -13.96
-    R poly   0.145 -16.575 0.345 -13.96
-    R poly   0.635 -16.575 0.835 -13.96
-    R li    -1.065 -16.465 -0.895 -14.52
-    R li    -0.575 -17.085 -0.405 -14.52   ;# VDD
-    R li    -0.085 -16.465 0.085 -14.52
-    R li     0.405 -17.085 0.575 -14.52    ;# VDD
-    R li     0.895 -16.465 1.065 -14.52
+    p4_row
+    R li    -0.575 -17.085 -0.405 -14.52   ;# VDD down to the tap
+    R li     0.405 -17.085 0.575 -14.52
     R mcon  -1.065 -15.50 -0.895 -15.33
     R mcon  -0.085 -15.50 0.085 -15.33
     R mcon   0.895 -15.50 1.065 -15.33

@@ -30,8 +30,7 @@ COMPARE_NS = 0.1     # RD is compared this long before the next edge
 EDGE_SLACK = 1e-9    # a CLK edge more than 1 ns from its nominal time is a missed edge
 
 
-class Missing(Exception):
-    pass
+Missing = post.Missing
 
 
 def data(row):
@@ -44,9 +43,7 @@ def cycles():
 
 
 def _wave(w, name):
-    if name not in w:
-        raise Missing(f"decode.raw has no vector {name}")
-    return w[name]
+    return post.vector(w, name, "decode.raw")
 
 
 def analyse(w):

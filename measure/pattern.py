@@ -35,8 +35,7 @@ import post  # noqa: E402
 from waves import first, last, at, rail_level  # noqa: E402
 
 
-class Missing(Exception):
-    pass
+Missing = post.Missing
 
 
 def start_words(cycles=None):
@@ -80,9 +79,7 @@ def flipped_both(cycles, start, right):
 
 
 def _wave(w, name):
-    if name not in w:
-        raise Missing(f"pattern.raw has no vector {name}")
-    return w[name]
+    return post.vector(w, name, "pattern.raw")
 
 
 def _start_seen(w, t, vdd, edge0):
@@ -192,8 +189,9 @@ def analyse(w):
         e, f, nxt = edges[n], falls[n], edges[n + 1] or t[-1]
         rwl_closed = None
         # What must be closed before the read latches pass the next cycle's RA or RE (second review, case
-        # 1): RLE's clock term (clk_b, which gates REN and RLE) in every cycle, and in a read also the
-        # read's RWL and RLE.
+        # 1): the buffered clock clk_b in every cycle (REN and RLE take the CLK pin, which falls before clk_b,
+        # so clk_b's fall is the later, conservative bound on their clock term), and in a read also the read's
+        # RWL and RLE.
         closed = [first(t, clk_b, lvl(0.1), -1, f - 0.2e-9)]
         if cyc.re:
             rwl = node(f"rwl{cyc.ra}")

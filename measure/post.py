@@ -9,6 +9,17 @@ import sys
 import rawfile
 
 
+class Missing(Exception):
+    """A vector, an edge or a measurement that a bench's raw file should hold is not there."""
+
+
+def vector(waves, name, raw_name):
+    """waves[name], or Missing naming the raw file."""
+    if name not in waves:
+        raise Missing(f"{raw_name} has no vector {name}")
+    return waves[name]
+
+
 def main(argv, raw_name, analyse, errors=()):
     """argv as sys.argv; analyse(waves) -> {name: value}; errors: the exceptions that mean 'no figure'."""
     script = pathlib.Path(argv[0]).name

@@ -106,7 +106,13 @@ def analyse(w):
     trip = np.interp(offset, offsets, trips)
     lowest = np.min([w[f"v(xdut.xcore.rbl{c})"] for c in range(COLUMNS)], axis=0) - trip
 
-    rises = crossings(t, clk, vdd / 2, +1)
+    # CLK rises counted once CLK has first settled low: from the uic start (every node at 0 V) the bench's clock
+    # buffer and the gates on the CLK pin pull CLK near mid-rail for a picosecond or so, which is no clock edge
+    # (ff 1.98 V, 2026-12-26: from 0.97 V at 0.2 ps through 0.99 V, low by 0.5 ns).
+    low = np.nonzero(clk < 0.1 * vdd)[0]
+    if low.size == 0:
+        raise BenchError("CLK is never below 10 % of the supply")
+    rises = crossings(t, clk, vdd / 2, +1, t[low[0]])
     if rises.size != EDGES:
         raise BenchError(f"{rises.size} CLK rises, expected {EDGES}")
     rle_low = rail_level(w["v(vss_b)"], w["v(vdd_b)"], 0.1)

@@ -5,8 +5,8 @@
 //                  read word line and the RD latch have closed (the plan, section Interface and cycle).
 //   Phase generator:
 //     PRE_B = CLK | CLK_D               precharge off at CLK rise, on t_d after CLK fall
-//     REN   = CLK & RE_L                read word-line enable, one gate after the clock buffer
-//     RLE   = CLK & RE_L                RD latch enable, its own gate (it drives 16 latch enables)
+//     REN   = CLK & RE_L                read word-line enable, one gate on the CLK pin
+//     RLE   = CLK & RE_L                RD latch enable, its own gate on the CLK pin (16 latch enables)
 //     LG    = !CLK & !CLK_D             read latches open; the write window starts
 //     WEN   = WE_Q & LG & !LG_W         write word-line pulse: from LG's rise to LG_W's, t_w
 //     WEND  = WE_Q & LG & !LG_E         bitline-driver enable: outlasts WEN by t_e (DR2)
@@ -35,7 +35,7 @@ module rf_logic (
   output logic        PRE_B
 );
 
-  logic clk_b;    // buffered clock for the phase gates (REN, RLE, PRE_B, LG) and the delay chain
+  logic clk_b;    // buffered clock for the read-latch gate LG and the delay chain
   logic clk_f;    // flop clock, its own buffer so the flops' load stays off the REN path
   logic clk_d;    // CLK delayed by t_d (about 0.7 ns)
   logic dly_d1, dly_w1, dly_w2, dly_e1, dly_e2;  // delay-chain midpoints
@@ -48,7 +48,7 @@ module rf_logic (
   logic re_l;     // latched read enable
   logic we_q;     // registered write enable
 
-  // Clock input buffer: drives about 10 fF (four gate inputs and the delay chain), sharp edge for REN.
+  // Clock input buffer: drives LG's gate and the delay chain.
   (* keep *) sky130_fd_sc_hd__clkbuf_4 u_ckb (.A(CLK), .X(clk_b));
   // Flop clock: 21 dfxtp clock pins, about 40 fF with wire.
   (* keep *) sky130_fd_sc_hd__clkbuf_4 u_ckf (.A(CLK), .X(clk_f));
@@ -75,11 +75,17 @@ module rf_logic (
   (* keep *) sky130_fd_sc_hd__clkdlybuf4s25_1 u_de2 (.A(dly_e2), .X(lg_de));
   (* keep *) sky130_fd_sc_hd__and2_1          u_lge (.A(lg), .B(lg_de), .X(lg_e));
 
-  // Read phase: one gate after the clock buffer.
-  (* keep *) sky130_fd_sc_hd__and2_2 u_ren (.A(clk_b), .B(re_l), .X(REN));    // 20 fF: rf_dec EN
-  (* keep *) sky130_fd_sc_hd__and2_4 u_rle (.A(clk_b), .B(re_l), .X(RLE));    // 16 latch enables, ~80 fF
-  // PRE_B must reach 90 % before the read word line leaves 10 %, though it drives 100 fF and REN
-  // only 20 fF: it skips the clock buffer (NOR on the CLK pin) and ends in a strong inverter.
+  // Read phase: REN and RLE each one gate on the CLK pin, with no clock buffer before them. REN drives the
+  // read predecoder's four NAND3 enables and its wire, about 45 fF. CLK 50 % to RWL 90 % at ss 1.62 V -40 C
+  // with bounce (tests/cases/blocks/read_path_ss.sp, 2026-12-25): 2.47 ns with and2_2 after clkbuf_4, 1.60 ns
+  // with and2_4 on the pin; nand2_4 and clkinv_8 gave 1.26 ns but left PRE_B at 90 % only 0.19 ns before
+  // RWL at 10 % at ff 1.98 V 85 C (read_path_ff.sp; and2_4: 0.29 ns; the window needs 0.1 ns in the macro).
+  // RLE on the pin also closes the RD latches sooner after CLK falls, ahead of PRE_B's fall: gap_rle_pre at ff
+  // 1.98 V 85 C on the extracted core 0.136 ns before, 0.219 ns after (the pattern bench, 2026-12-25).
+  (* keep *) sky130_fd_sc_hd__and2_4 u_ren (.A(CLK), .B(re_l), .X(REN));      // rf_dec EN, ~45 fF with wire
+  (* keep *) sky130_fd_sc_hd__and2_4 u_rle (.A(CLK), .B(re_l), .X(RLE));      // 16 latch enables, ~100 fF with wire
+  // PRE_B must reach 90 % before the read word line leaves 10 %, though it drives about 120 fF with its
+  // wire: it takes the CLK pin (NOR) and ends in a strong inverter.
   // nor2_4 and clkinv_8 left 0.096 ns at tt 85 C (the window needs 0.1 ns): nor2_8 and clkinv_16.
   (* keep *) sky130_fd_sc_hd__nor2_8    u_pre (.A(CLK), .B(clk_d), .Y(pre_n));
   (* keep *) sky130_fd_sc_hd__clkinv_16 u_prd (.A(pre_n), .Y(PRE_B));         // 16 precharge gates, ~100 fF

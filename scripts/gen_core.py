@@ -1,8 +1,9 @@
 """Writes cells/rf_core.spice: the 16x16 array of rf_bitcell, each cell its own instance (so each draws its
 own mismatch), the row of 16 rf_rcol, and the replica read column (the design review, DR10): one rf_repcell a
 row at the far end of its RWL (column 16, past the last data column, so it sees the slowest RWL) on RBLR, and
-rf_rrep, whose RLEQB lets the 16 RD latches clear only once the replica has resolved; with estimated wire loads,
-which the sign-off run simulates while it judges the schematic (the drawn core's LVS reference drops them).
+rf_rrep, whose RLEQB lets the 16 RD latches clear only once the replica has resolved. No wire loads: the core
+is drawn (layout/), the sign-off simulates its extraction, and this netlist is the extraction's LVS reference
+(ideal capacitors fail LVS). The first cut's estimates and the extracted values stand in doc/notes.md.
 
 The subcircuit is written flat: each leaf instance's devices are copied from the leaf's netlist in cells/, an
 inner net N of instance Xname becoming xname_n (Xc3_5's Q is xc3_5_q), as the sign-off's extraction of the drawn
@@ -20,21 +21,6 @@ CELLS = pathlib.Path(__file__).resolve().parent.parent / "cells"
 LEAVES = ("rf_bitcell", "rf_repcell", "rf_rrep", "rf_rcol")
 
 ROWS = COLS = 16
-# Wire estimates (the plan, section Margin, current, power and run-time budgets: cell near 22 um2 under logic
-# rules). Taken here as a 5.0 um wide, 4.4 um tall cell, met1 bitlines and met2-strapped word lines, each at
-# 0.2 fF/um (plate plus coupling to neighbours at minimum pitch). Wire resistance (met1 0.125 ohm/sq, about
-# 70 ohm over a bitline) is left out: its RC is under 2 ps.
-CELL_W_UM, CELL_H_UM, FF_PER_UM = 5.0, 4.4, 0.2
-LOADS = {  # net stem: (length in um, what the length is)
-    "RBL": (ROWS * CELL_H_UM + 5.0, "16 cells tall plus 5 um into the read column"),
-    "WBL": (ROWS * CELL_H_UM + 10.0, "16 cells tall plus 10 um to the write driver"),
-    "WBLB": (ROWS * CELL_H_UM + 10.0, "16 cells tall plus 10 um to the write driver"),
-    "RWL": ((COLS + 1) * CELL_W_UM + 10.0, "16 cells and the replica wide plus 10 um from the read decoder"),
-    "WWL": (COLS * CELL_W_UM + 10.0, "16 cells wide plus 10 um from the write decoder"),
-    "RBLR": (ROWS * CELL_H_UM + 5.0, "the replica column: 16 cells tall plus 5 um into rf_rrep, as RBL"),
-    "RLEQB": ((COLS + 1) * CELL_W_UM, "along the read row, from rf_rrep past the 16 rf_rcol"),
-}
-COUNT = {"RBL": COLS, "WBL": COLS, "WBLB": COLS, "RWL": ROWS, "WWL": ROWS, "RBLR": None, "RLEQB": None}  # None: one net
 
 
 def leaf(cell):
@@ -92,14 +78,6 @@ def main(out):
     lines.append("Xrrep RBLR PRE_B RLE RLEQB VDD VSS rf_rrep")
     for c in range(COLS):
         lines.append(f"Xrc{c} RBL{c} PRE_B RLE RLEQB RD{c} VDD VSS rf_rcol")
-    lines.append("* Estimated wire loads, lumped at the far end of each line (to VSS).")
-    for stem, (length, what) in LOADS.items():
-        farads = length * FF_PER_UM
-        lines.append(f"* {stem}: {length:g} um ({what}) x {FF_PER_UM:g} fF/um = {farads:g} fF")
-        if COUNT[stem] is None:
-            lines.append(f"Cw_{stem.lower()} {stem} VSS {farads:g}f")
-        else:
-            lines += [f"Cw_{stem.lower()}{k} {stem}{k} VSS {farads:g}f" for k in range(COUNT[stem])]
     lines.append(".ends rf_core")
     pathlib.Path(out).write_text("\n".join(flatten(lines)) + "\n")
 

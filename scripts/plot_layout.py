@@ -9,8 +9,10 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# GDS layer/datatype pairs shown: n-well, diffusion, tap, poly, licon, li, mcon, met1, via, met2.
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)}
+# GDS layer/datatype pairs shown: n-well, diffusion, tap, poly, licon, li, mcon, met1, via, met2, via2, met3, via3,
+# met4 (the write bit lines run in met3 and met4, the RLEQB rails in met4).
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20),
+         (69, 44), (70, 20), (70, 44), (71, 20)}
 
 
 def draw(gds, cell, out, width):

@@ -86,7 +86,7 @@ def figures(stdout):
     return out
 
 
-GOOD = ["known.json", "negative.json"]
+GOOD = ["known.json", "negative.json", "start_glitch.json"]
 BAD = ["so_twice.json", "servo_drift.json", "servo_outside.json", "flip.json", "read_row_one.json",
        "three_edges.json"]
 

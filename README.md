@@ -9,7 +9,8 @@ decoded before the clock rises; reads evaluate in the clock's high phase through
 bitline and a skewed-inverter sense into a transistor-level RD stage that a 1 sets at once and that is
 cleared only once a replica read column (a read stack a row, tied to read a 1, at the far end of the read
 word lines) has resolved, so RD moves only when its bit does; writes happen in the low phase through
-NAND-gated bitline drivers that hold the bitlines until the write word line has closed.
+tristate bitline drivers that hold the bitlines until the write word line has closed and then let each pair
+float, equalised at VDD/2, so that the next write swings each line by half the supply.
 
 ```
  CLK WE WA WD            RE RA                                    RD[15:0] (20 fF each)
@@ -87,10 +88,12 @@ clone of commit b599ae2 with an empty HOME, held to 2 cores (`taskset -c 0,1`), 
 the 8T cell 2.77 x 5.32 um = 14.7 um2 (the plan: about 22 um2), mirrored row to row so that neighbours share
 wells, rails and tap strips, the read stack on its own side; the read row and the replica's read column
 pitch-matched to a cell column; the core 50.29 x 107.4 um, 5,407.4 um2 (the sign-off's `rf_core.area_um2`;
-the plan: 6,500 um2). `signoff run signoff/rf_core.toml` (2026-12-25 19:35 UTC): SIGNOFF PASS, with drc,
-lvs and pex, and RWL at 90 % to RD at 50 % of a 1 read in the extracted core with ideal drivers 0.486 ns
-at tt, 0.706 ns at ss and 0.357 ns at ff (the plan's budget for those steps: 1.4 ns). The PNGs are drawn
-from the built GDS by `scripts/plot_layout.py`.
+the plan: 6,500 um2). RBL runs alone in met2, WBL in met3 and WBLB in met4 (those two ports are labelled
+there), RLEQB on two met4 rails across the read row: extracted, RBL 17.7 to 18.5 fF, RLEQB 36.0 fF, RWL
+11.9 fF, WBL 14.2 to 16.5 fF (doc/notes.md, The drawn core). `signoff run signoff/rf_core.toml`
+(2026-12-25 23:36 UTC): SIGNOFF PASS, with drc, lvs and pex, and RWL at 90 % to RD at 50 % of a 1 read in
+the extracted core with ideal drivers 0.449 ns at tt, 0.654 ns at ss and 0.329 ns at ff (the plan's budget
+for those steps: 1.4 ns). The PNGs are drawn from the built GDS by `scripts/plot_layout.py`.
 
 ![the 8T cell](doc/rf_bitcell.png) ![the core](doc/rf_core.png)
 
@@ -102,12 +105,15 @@ On a fresh machine with the tools below, from the project's root:
     make test       # installs the Python packages of requirements.txt, then runs every test and the sign-off
 
 `make sim` prints the pattern's figures (bit_errors, bits_checked, cells_flipped_both, access_ns, each
-access step, rd_dip_pct, each window's smallest gap) on the schematic; one run takes 12 to 15 minutes on
-one core. `make layout` draws the core from `layout/*.tcl` in batch Magic (build/layout/rf_core.gds, never
-committed) and runs the sign-off's drc, lvs and pex on it (`signoff/rf_core.toml`): about 10 seconds.
-`make pex-pattern CORNER=ff` runs the same pattern on the extracted core (`signoff/theta_port_pex.toml`)
-at the corner's own supply and temperature and prints its figures, exiting 1 when a row misses (at ss it
-does: read access 4.17 ns); 25 to 35 minutes on one core with two other runs beside it (2026-12-25). `make mc BLOCK=cell
+access step, rd_dip_pct, each window's smallest gap) on the schematic (`--schematic`: rf_core from
+`cells/rf_core.spice`, with no wire loads); one run takes 14 to 16 minutes on one core. `make layout` draws
+the core from `layout/*.tcl` in batch Magic (`make gds`: build/layout/rf_core.gds, never committed), has
+the sign-off extract it and writes the netlist that the macro's sign-off simulates (`make extract`:
+build/layout/rf_core.pex.spice, Magic's extraction with couplings under 0.1 fF moved to ground at both
+ends, `scripts/pex_reduce.py`), and runs the sign-off's drc, lvs and pex on it (`signoff/rf_core.toml`):
+about 10 seconds (2026-12-26). `make pex-pattern CORNER=ff` runs the pattern as the sign-off does, on
+the extracted core, at the corner's own supply and temperature, and prints its figures, exiting 1 when a
+row misses; 16 minutes on one core (ss -40 C, 2026-12-25 23:34 UTC, other runs beside it). `make mc BLOCK=cell
 SEEDS=30` shows the sign-off's mean and sigma of the cell's hold SNM and write trip under mismatch, and
 mean less 4 sigma worked from them, by default where the specification's rows hold them (every corner, -40
 and 85 C, 1.62 V; CORNER, VDD and TEMP on the command line narrow it; about 4 minutes); it judges nothing
@@ -119,8 +125,8 @@ scripts and generators, a rebuild of every generated view (xschem netlists, the 
 SPICE, the pattern's stimulus, the benches' start files) for comparison, the layout with the core's own
 sign-off (`signoff run signoff/rf_core.toml`: drc, lvs, pex and the core's read time at tt, ss and ff), and
 `signoff run signoff/theta_port.toml` on as many cores as memory allows (`JOBS=N` to choose), planted
-faults included: 12 macro transients of 12 to 28 minutes each on one core on the schematic (sf and fs the slowest), the `decode` bench and its two
-faulted reruns of about 5 minutes each; its time on 2 cores is in Results.
+faults included: 12 macro transients of 14 to 16 minutes each on one core, on the extracted core, the
+`decode` bench and its two faulted reruns of about 5 minutes each; its time on 2 cores is in Results.
 
 **Tools the project needs:** ngspice 45, xschem, Yosys (with read_slang), Magic, Netgen and KLayout (for the
 sign-off's drc, lvs and extraction), Python 3.11 with the packages of
@@ -138,6 +144,6 @@ judges every row of the specification. Only the last line `SIGNOFF PASS` of `sig
 | `measure/` | Python measurement scripts (pattern and decode figures, SNM, held-high margin, raw-file reader) |
 | `scripts/` | generators (core netlist, pattern stimulus, benches' start files, logic netlist), `plot_layout.py` and `mc.py` |
 | `layout/` | the core in Magic Tcl (`rf_core.tcl` and one file a block) |
-| `signoff/` | the sign-off configurations (`theta_port.toml`, the macro; `rf_core.toml`, the drawn core; `theta_port_pex.toml`, the macro on the extracted core), the locked limits (a copy) and the pending list |
+| `signoff/` | the sign-off configurations (`theta_port.toml`, the macro on the extracted core; `rf_core.toml`, the drawn core alone), the locked limits (a copy) and the pending list |
 | `tests/` | pytest; `tests/cases/` the project's own test inputs; `tests/faults/` the planted faults (patches) |
 | `doc/` | `notes.md` (design failures, run times), `review.md` (the design reviews' findings and their tests), `design_review.rst` (cases of the second review of the plan) |

@@ -226,6 +226,93 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   was mapped). Fix in the project: `scripts/gen_core.py` writes rf_core flat with the extraction's names
   (Xc3_5's Q is `xc3_5_q`), and the decks and scripts probe those names, which exist in both netlists.
 
+- **Read bitline and RLEQB redrawn for their load (issue 6).** The first drawing gave each RBL 22.5 fF, 8.1
+  of them from WBL and WBLB beside it in met2 over 107 um, and RLEQB 57.8 fF, 17.5 of them from the 16 SO
+  tracks beside its met2 track in each read column. Fix: RBL runs alone in met2 (0.62 um from the cell's
+  centre, near its drain), WBL in met3 and WBLB in met4 on the cell's edges (the rf_core ports WBL and WBLB
+  are labelled on met3 and met4); RLEQB runs on two met4 rails across the read row, each over its clear-path
+  gates' contacts, with no track down the column; XMFN2 is contacted right under its row. The read stack, the
+  cell's tap edges, the read column's tap strip, its four-finger p row and the RLEQB rails are procs drawn
+  once and used by rf_repcell and rf_rrep too. After (`make layout`, 2026-12-25 23:37 UTC; the sum of every
+  capacitor touching the net in the sign-off's extraction): RBL 17.7 to 18.5 fF (22.5 before), RBLR 16.9
+  (19.0), RLEQB 36.0 (57.8), WBL 14.2 to 16.5, WBLB 12.8 to 16.5, RWL 11.9 (12.9), WWL 14.0 (14.6), PRE_B
+  13.7, RLE 15.5; all wiring 1,628 fF (1,702). `signoff run signoff/rf_core.toml` (23:36 UTC): SIGNOFF PASS,
+  `core_rwl_rd` 0.449/0.654/0.329 ns at tt/ss/ff (0.486/0.706/0.357 before); the bench now also reads a 0
+  after the 1s, and RWL to RD of that 0 (the RLEQB clear) is 0.634/0.921/0.475 ns (0.676/0.976/0.507 on the
+  old drawing, `signoff sim signoff/rf_core.toml core_read --corner C`, 23:19 to 23:33 UTC). Cell and core
+  area unchanged.
+- **The goals of 16 fF for RBL and 25 fF for RLEQB were not reached.** A minimum-width met2 RBL alone in the
+  array still takes about 1.0 fF a row (0.33 to substrate and rails, 0.19 to the neighbouring RBLs, 0.15 to
+  the write bitlines, 0.14 to the RWL), and the read column's track 3.5 fF; about 1.8 fF a column of RLEQB
+  is the clear-path gates' own poly, contacts and via pads (0.45 of it XMCP2's poly over the n-well).
+  Remaining levers: a shorter cell; row pairs sharing the read drain (the drain sits 0.72 um from the shared
+  VSS edge, behind the p tap and the VSS rail, so it needs a new bottom half of the cell); a redrawn XMCP2
+  row. Tried and dropped (each by `make layout`, 2026-12-25): RBL in met3 over the cell's centre, 20.9 fF
+  (the neighbouring RBLs on met3 added 2.4 fF on each side); alternating met3 and met4 columns, 1 fF less
+  for a second cell drawing; RLEQB rails in met3, 41.4 fF against 39.2 in met4; XMCP2's fingers contacted
+  one by one and joined in met1, 0.6 fF more on RLEQB; WBLB in met4 over the cell's centre, no gain on RBL.
+- **Via1 on the narrowed RBL track had no met2 cover** (m2.5, 34 marks): the read column's RBL track went
+  from 0.26 to 0.14 um. Fix: a met2 pad at each via1.
+- **li over the moved RLEQB poly contact** (li.5): keeping 0.17 um of li from the LB contact left 0.075 um of
+  li over the contact on one side. Fix: the contact moved 0.005 um lower, 0.08 um on both sides and 0.205 um
+  to the diffusion.
+
+### Periphery wire loads, read path and power (issue 6, 2026-12-25)
+
+- **Periphery wire loads.** The undrawn periphery now carries estimated wire loads, lumped at the far end of
+  each net at 0.2 fF/um as the core's, with the floorplan they assume written beside them (decoders left of
+  the core, the read one against it; write drivers above the core at the column pitch; the logic at the
+  top-left corner beside the driver row and the predecoders). In cells/rf_dec.spice: PX_i 74-90 um
+  (14.8-18.0 fF), PY_j 26-90 um (5.3-18.0 fF). In cells/theta_port.spice: CLK 20 um 4.0 fF, REN 27 um
+  5.4 fF, WEN 15 um 3.0 fF, RAQ 27 um 5.4 fF and WAQ 15 um 3.0 fF each, WDQ_j 8-50 um 1.6-9.9 fF, WEND
+  50.9 um 10.2 fF, each WWL 12 um 2.4 fF, PRE_B 99.7 um 19.9 fF, RLE 94 um 18.8 fF. Cost on the schematic
+  core: read access at ss 1.62 V -40 C 3.71 -> 4.07 ns (`signoff sim signoff/theta_port.toml pattern
+  --corner ss --at temp=-40`, 2026-12-25 22:50 UTC; CLK to REN 1.06 ns, REN to RWL 1.42 ns); power at tt
+  0.892 -> 0.929 mW. The flop clock inside the logic (clk_f) has no load yet: it is an inner net of the
+  generated netlist.
+- **Read access at ss -40 C missed 4.0 ns on the extracted core (4.17 ns; more with the wire loads).**
+  Cause: REN sat two kit cells behind the CLK pin (clkbuf_4, then and2_2 into about 45 fF), 1.06 ns at the
+  bounced 1.32 V rail. Fix: REN and RLE each one and2_4 on the CLK pin (rtl/rf_logic.sv). Block deck
+  tests/cases/blocks/read_path_ss.sp: CLK to RWL at 90 % 2.47 -> 1.61 ns; nand2_4 with clkinv_8 gave
+  1.26 ns but left PRE_B at 90 % only 0.19 ns before RWL at 10 % at ff 1.98 V 85 C (read_path_ff.sp;
+  and2_4 0.29 ns). Macro: 3.24 ns on the schematic core (23:12 UTC), 3.66 ns on the extracted core
+  (`signoff sim` of signoff/theta_port_pex.toml with the core as drawn at 19:38 UTC, `pattern --corner ss --at temp=-40 --at
+  tck_ns=10`, 23:50 UTC; CLK to REN 0.43 ns, REN to RWL 1.17 ns, RWL to SO 0.88 ns, SO to RD 0.53 ns).
+- **Power at tt missed 1.0 mW on the extracted core (1.022 mW, more with the wire loads).** Shares at tt
+  with the wire loads (a copy of the macro in /work/runs/B2/shares with one supply a block, schematic core, the power bench's data,
+  22:50 UTC): logic 0.327 mW, core 0.315, write drivers 0.190, write decoder 0.053, read decoder 0.044.
+  Causes: each write discharged one bitline of each column to 0 V and recharged it to VDD (the drivers held
+  both lines high between writes), C x VDD^2 a column and write; and the drivers' enable devices put about
+  200 fF on WEND. Fix (cells/rf_wdrv.sch): tristate outputs with an equaliser (a minimum transmission gate
+  between WBL and WBLB, on while WEND is low), so between writes the pair floats at VDD/2 and a write lifts
+  one line by VDD/2 only; enable devices 1.5 um (NMOS) and 1.0 um (PMOS). tests/cases/blocks/
+  wdrv_energy_tt.sp (one column, toggling words, 100 MHz): driver 12.8 uW and its inputs 8.6 uW before,
+  9.4 and 7.6 uW after. Macro after: 0.977 mW on the extracted core (00:25 UTC).
+- **Equaliser, first sizing: the written cell lifted the low bitline past 10 %.** With 1.0 um stacks the
+  decode bench's decode_release fell to -0.99 ns at tt (the first cut of the equaliser, 00:10 UTC): when WWL
+  opens, the cell's stored 1 lifts the just-driven line to 0.18-0.19 V, which the row reads as a release.
+  Fix: data NMOS 2.0 um, enable NMOS 1.5 um (0.13 V in the block deck, against 0.19 V); decode_release
+  0.70 ns (00:18 UTC).
+- **A release before WWL closes is less forgiving with the equaliser.** At ss -40 C with a 5 ns cycle (no
+  row: the logic holds the 5 ns cycle at tt and faster only) WEND falls 1.7 ns before WWL closes; 0 bits
+  wrong with the old drivers, 44 with the equaliser, whose pair at VDD/2 disturbs a cell with its WWL open
+  more than two high lines did. gap_wwl_release (every corner, 10 ns) is what keeps writes safe.
+- **Open: power-up glitch on the word lines in the decode bench.** With the predecoded lines' 15-18 fF of
+  wire, the decode bench's power-up (uic, the supply at full value at t = 0) opens WWL0, RWL0 and RWL1 for
+  about 0.1 ns (peaks 1.1-1.4 V at 0.18 ns): the lines start near 0.7 V, the selected state, and take 0.2 ns
+  to rise through their pull-ups, while the NOR and driver follow at once. decode_errors reads 1 cycle at tt.
+  Wider predecoder pull-ups (EN PMOS 3 -> 5 um, address PMOS 1 -> 2 um) only lowered the peak from 0.92 to
+  0.74 V in a block deck (rf_dec alone at tt, /work/runs/B2/pu); the same deck with the supply ramped
+  over 1 ns peaks at 0.38 V, as without the wires: the glitch needs the instant supply step. Not fixed.
+- **`rbl_hold` counted a CLK rise at power-up.** `signoff sim signoff/theta_port.toml rbl_hold --corner ff`
+  (2026-12-26 00:57 UTC, extracted core, REN and RLE on the CLK pin) stopped in its post script: "5 CLK rises,
+  expected 4". From the uic start CLK stands at 0.97 V at 0.2 ps and passes mid-rail (0.99 V at ff) upward
+  before it falls low by 0.5 ns; at tt the same start stays under mid-rail (0.80 V against 0.90). An `.ic` on
+  CLK and on the bench's clock buffer did not hold it (CLK at 0.97 V again after 0.2 ps; not kept). Fix (in
+  `measure/rbl_hold.py`): CLK rises are counted once CLK has first been below 10 % of the supply
+  (tests/cases/rbl_hold/start_glitch.json); the same raw file then gives margin_mv 807.7 and margin_min_mv
+  807.2 mV (rows: at least 150).
+
 ## Run times (DR7)
 
 - ngspice's subcircuit expansion of this macro (about 3,500 kit devices) takes about 11 s under
@@ -288,6 +375,39 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   core each, 21:26 UTC): where the extra time falls is not found yet. Saving every cell's Q (256 more
   vectors) costs nothing measurable (the first 60 ns of the tt 5 ns pattern with and without: 240 and
   245 s, 21:12 UTC).
+
+- **The sf and fs runs are not slower on a core of their own.** The same sf and tt patterns (10 ns,
+  -40 C), each alone on a core of its own (`taskset -c 6` and `-c 7 signoff sim signoff/theta_port.toml
+  pattern --corner sf|tt --at temp=-40`, run folders /work/runs/lead/iso, 2026-12-25 22:46 to 23:01 UTC,
+  with up to five other ngspice runs on the other cores): sf 858 s, tt 894 s. The pattern's time points are
+  spread evenly over the run at every corner (40 ns bins of the CI's raw files: 906 to 1,235 points each,
+  no dense stretch). So nothing in the sf and fs corners is slow. The likely cause in CI: while its sf and
+  fs pairs ran (20:46 to 21:33 UTC), other ngspice runs on the machine (by hand, not held to other cores)
+  could take turns on the two cores CI was held to; this was not proven by a rerun of the whole CI. The
+  next CI timing is made with nothing else on its cores.
+- **The extraction's small couplings cost the extracted run its extra time.** ngspice's account of the first
+  60 ns of the tt 85 C pattern with the 5 ns cycle (each deck by hand on one core, `rusage all`, two at a time,
+  2026-12-25 22:52 to 23:00 UTC, rf_core as drawn at commit d747cd7): Magic's extraction as it is (9,621
+  capacitors, 8,669 of them couplings between signal nets): 221 s, matrix load 133 s, factoring 43 s; the
+  same with the 7,057 couplings under 0.1 fF moved to ground at both ends (2,595 capacitors;
+  `scripts/pex_reduce.py`): 171 s, load 109 s, factoring 23 s; the schematic core with estimated loads:
+  169 s. Time points and iterations are the same in all three (2,265 to 2,324 accepted, 784 to 830
+  rejected): each coupling adds two off-diagonal entries to the matrix and fill-in to its factors, which
+  the grounded capacitors do not. The moved couplings are 196 fF of Magic's 1,016 fF of couplings; no net
+  loses capacitance (a moved coupling counts on both sides). The share moved, by net: RBL 10 %, RWL 19 %,
+  WBL and WBLB 18 to 22 %, WWL 35 % (many crossings of a few aF each), each cell's Q and QB 24 to 27 %,
+  RLEQB, RBLR, SO and the RD latch under 4 %; every RBL-to-RBL (0.16 fF), RBL-to-WBL/WBLB (3.8 and
+  4.4 fF) and RWL-to-RBL (0.14 fF) coupling stays. The sign-off therefore simulates rf_core from this
+  reduced netlist (`extracted` in signoff/theta_port.toml; `make extract`); it holds all of Magic's
+  capacitance, as the sign-off asks of a project's own netlist.
+- **The reduced netlist against Magic's whole extraction, on one macro run each.** The pattern at ss
+  1.62 V -40 C with bounce (`signoff sim` of signoff/theta_port.toml's benches with rf_core from the drawing
+  of 23:13 UTC, the same geometry as the committed one, once with Magic's netlist as it is and once with the
+  reduced one as `extracted`; run folders /work/runs/lead/snap2/run_full and run_red, 2026-12-25 23:34 UTC,
+  each on a core of its own, with the periphery as it stood then): access 3.5324 and 3.5345 ns, the 1 read
+  2.9437 and 2.9412 ns, RWL to SO 0.824 and 0.819 ns, rd_dip_pct 0.989 and 0.991, every window within 6 ps
+  of the other (gap_rle_pre 0.683 and 0.686 ns); 0 bits wrong and 256 cells flipped both ways in both. Run
+  time 21 min 40 s and 16 min 2 s.
 
 ## Listed test misses
 
