@@ -34,53 +34,52 @@ float, equalised at VDD/2, so that the next write swings each line by half the s
 ## Results
 
 Every row of the specification (binding and stretch) and the project's own rows, as `signoff run
-signoff/theta_port.toml` judged them in the run named below (its `spec/table.md`). The sign-off run judges
-the schematic with estimated wire loads ("on the schematic"), not the extracted core that the
-specification asks for its pattern, access, held-high, standby and power rows: on the extracted core the
-macro transients take 1.45 times as long, past CI's budget (`signoff/pending`, `extracted_signoff`). The
-column "Extracted core" gives the same rows on the extraction of the drawn core, from separate runs:
-`make pex-pattern CORNER=ss` (ss 1.62 V -40 C, 2026-12-25 20:10 UTC), `signoff sim
-signoff/theta_port_pex.toml pattern --corner ff --at temp=85` (20:05 UTC) and `signoff sim
-signoff/theta_port_pex.toml rbl_hold standby power` (19:33 UTC), all on commit b599ae2's design. Two
-binding rows miss there: read access at ss (4.17 ns) and power at tt (1.022 mW); both stand in
-`signoff/pending`. The run's verdict: SIGNOFF OPEN (not signed off): everything that failed is listed in
-`signoff/pending`.
+signoff/theta_port.toml` judged them in the run named below (its `spec/table.md`). Every bench that
+instantiates the macro simulates the drawn core's extraction: Magic's, as the sign-off extracts it from
+`build/layout/rf_core.gds`, with couplings under 0.1 fF moved to ground at both ends (`make extract`;
+against Magic's whole extraction the pattern at ss -40 C moved access by 2 ps and every window by 6 ps or
+less: doc/notes.md, Run times), and the undrawn periphery with its estimated wire loads. The table's
+status words are the sign-off's own: it says "on the schematic" because the periphery (logic, decoders,
+drivers) is not drawn and runs from its schematics, while rf_core runs from its extraction; `cell_hold`
+and `cell_write` judge the cell's schematic, as the specification asks. The column "First cut" gives the figure of the sign-off run of commit b599ae2 (CI of
+2026-12-25 20:01 UTC), which judged the schematic with estimated core loads and no periphery loads. The
+run's verdict: SIGNOFF FAIL, exit 2 (not signed off). Every spec row that failed stands in `signoff/pending` (`decode_errors`, `model_access`: spec OPEN, 22 of 24 passed), but the faults check failed: the planted fault DR5 reruns `decode_errors`, which the clean design already misses, and the sign-off refused it ("fails without the fault too, so it can catch nothing"); its pending row (`theta_port:faults:dr5_wwl_alias`) was added after the run, and the whole CI has not been run again since (see below).
 
-Run: `bash .ci/run` (which runs `make test`: pytest, the rebuilt views, `make layout`, `signoff run
-signoff/rf_core.toml` and `signoff run -j 2 signoff/theta_port.toml` with its two planted faults) on a clean
-clone of commit b599ae2 with an empty HOME, held to 2 cores (`taskset -c 0,1`), 2026-12-25 20:01 to
-21:53 UTC: 6,651 s, 111 minutes in all, over the 110 minutes that CI on a 2-core machine allows
-(`signoff/pending`, `run_time`). Temperatures are the corner's own unless the row names -40 and 85 C.
-`signoff/rf_core.toml` in the same run: SIGNOFF PASS (drc, lvs, pex; `core_rwl_rd`).
+Run: `bash .ci/run` (which runs `make test`: pytest, the rebuilt views, the layout and its extraction,
+`signoff run signoff/rf_core.toml` and `signoff run -j 2 signoff/theta_port.toml` with its two planted
+faults) on a clean clone of commit fbafcd7 with an empty HOME, held to 2 cores (`taskset -c 0,1`),
+2026-12-26 01:15 to 03:17 UTC: 7,293 s, 122 minutes in all, over the 110 minutes that CI on a 2-core machine allows and over its 120 (`signoff/pending`, `run_time`). Temperatures are the
+corner's own unless the row names -40 and 85 C. `signoff/rf_core.toml` in the same run: SIGNOFF PASS (drc,
+lvs, pex; `core_rwl_rd`).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Extracted core (worst, where) | Status |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | First cut (worst, where) |
 |---|---|---|---|---|---|---|---|---|
-| Bits read back wrong over the whole pattern, with supply and ground bounce | at most 0 | 0 | bits | tt temp=-40 | 0 | 0 | 0 (ss -40 C; ff 85 C) | met on the schematic |
-| Bits read back and compared: 16 address-unique words and their 16 inverses | at least 512 | 560 | bits | tt temp=-40 | 560 | 560 | 560 (ss -40 C; ff 85 C) | met on the schematic |
-| Read access, from the clock edge that starts evaluation to valid RD, worst over the pattern | at most 4 | 3.7145 | ns | ss temp=-40 | 2.8472 | 3.7145 | **4.1655 at ss -40 C: missed** | met on the schematic |
-| Hold SNM of the 8T cell, mean of 30 mismatch samples, at 1.62 V | at least 200 | 536.96 | mV | sf temp=-40 vdd=1.62, mean of 30 samples | 536.96 | 681.06 | schematic by the specification | met on the schematic |
-| Hold SNM sigma of 30 samples; no mean exceeds vdd/2 = 810 mV, so a larger sigma already fails the 4-sigma goal | at most 152 | 12.76 | mV | sf temp=85 vdd=1.62, sigma of 30 samples | 10.684 | 12.76 | schematic by the specification | met on the schematic |
-| Write trip of the 8T cell, mean of 30 mismatch samples, at 1.62 V | at least 200 | 511.44 | mV | fs temp=-40 vdd=1.62, mean of 30 samples | 511.44 | 722.02 | schematic by the specification | met on the schematic |
-| Write trip sigma of 30 samples; no trip exceeds vdd = 1620 mV, so a larger sigma already fails the 4-sigma goal | at most 355 | 31.634 | mV | fs temp=85 vdd=1.62, sigma of 30 samples | 30.101 | 31.634 | schematic by the specification | met on the schematic |
-| Held-high RBL above the sense trip point at the end of evaluation, 15 leaking read stacks, bounce | at least 150 | 798.61 | mV | ff | 798.61 | 798.61 | 830.02 (ff) | met on the schematic |
-| Supply current with the clock stopped and the bitlines precharged, logic included | at most 15 | 0.11851 | uA | ff | 0.11851 | 0.11851 | 0.13083 (ff) | met on the schematic |
-| Average power at 100 MHz, a read and a write every cycle, logic included | at most 1 | 0.89222 | mW | tt | 0.89222 | 0.89222 | **1.0216 at tt: missed** | met on the schematic |
+| Bits read back wrong over the whole pattern, with supply and ground bounce | at most 0 | 0 | bits | tt temp=-40 | 0 | 0 | met on the schematic | 0 (tt temp=-40) |
+| Bits read back and compared: 16 address-unique words and their 16 inverses | at least 512 | 560 | bits | tt temp=-40 | 560 | 560 | met on the schematic | 560 (tt temp=-40) |
+| Read access, from the clock edge that starts evaluation to valid RD, worst over the pattern | at most 4 | 3.5356 | ns | ss temp=-40 | 2.8339 | 3.5356 | met on the schematic | 3.7145 (ss temp=-40) |
+| Hold SNM of the 8T cell, mean of 30 mismatch samples, at 1.62 V | at least 200 | 536.96 | mV | sf temp=-40 vdd=1.62, mean of 30 samples | 536.96 | 681.06 | met on the schematic | 536.96 (sf temp=-40 vdd=1.62, mean of 30 samples) |
+| Hold SNM sigma of 30 samples; no mean exceeds vdd/2 = 810 mV, so a larger sigma already fails the 4-sigma goal | at most 152 | 12.76 | mV | sf temp=85 vdd=1.62, sigma of 30 samples | 10.684 | 12.76 | met on the schematic | 12.76 (sf temp=85 vdd=1.62, sigma of 30 samples) |
+| Write trip of the 8T cell, mean of 30 mismatch samples, at 1.62 V | at least 200 | 511.44 | mV | fs temp=-40 vdd=1.62, mean of 30 samples | 511.44 | 722.02 | met on the schematic | 511.44 (fs temp=-40 vdd=1.62, mean of 30 samples) |
+| Write trip sigma of 30 samples; no trip exceeds vdd = 1620 mV, so a larger sigma already fails the 4-sigma goal | at most 355 | 31.634 | mV | fs temp=85 vdd=1.62, sigma of 30 samples | 30.101 | 31.634 | met on the schematic | 31.634 (fs temp=85 vdd=1.62, sigma of 30 samples) |
+| Held-high RBL above the sense trip point at the end of evaluation, 15 leaking read stacks, bounce | at least 150 | 807.67 | mV | ff | 807.67 | 807.67 | met on the schematic | 798.61 (ff) |
+| Supply current with the clock stopped and the bitlines precharged, logic included | at most 15 | 0.16442 | uA | ff | 0.16442 | 0.16442 | met on the schematic | 0.11851 (ff) |
+| Average power at 100 MHz, a read and a write every cycle, logic included | at most 1 | 0.91954 | mW | tt | 0.91954 | 0.91954 | met on the schematic | 0.89222 (tt) |
 | Model's read access time against the extracted macro at the same corner | at most 10 |  | % |  |  |  | not measured | not measured |
-| The pattern at 200 MHz (5 ns cycle) | at most 0 | 0 | bits | tt tck_ns=5 | 0 | 0 | not run | met on the schematic (stretch) |
-| Standby current, stretch target | at most 5 | 0.11851 | uA | ff | 0.11851 | 0.11851 | 0.13083 (ff) | met on the schematic (stretch) |
-| Bits read back wrong over the whole pattern at the typical corner, with bounce | at most 0 | 0 | bits | tt temp=-40 | 0 | 0 | not run at tt | met on the schematic |
-| Cells read back both as 0 and as 1 by the pattern (second review, case 2) | at least 256 | 256 | cells | tt temp=-40 | 256 | 256 | 256 (ss -40 C; ff 85 C) | met on the schematic |
-| Cells seen to flip both ways: written with the other value, then read back as it, to 1 and to 0 (DR11) | at least 256 | 256 | cells | tt temp=-40 | 256 | 256 | 256 (ss -40 C; ff 85 C) | met on the schematic |
-| Largest RD excursion from its rail, in % of the swing, in reads that return the bit read before (DR10) | at most 10 | 0.97676 | % | sf temp=-40 | 0.37841 | 0.97676 | 0.99004 (ss -40 C) | met on the schematic |
-| PRE_B at 90 % before the read RWL at 10 % | at least 0.1 | 0.40113 | ns | ff temp=-40 | 0.40113 | 1.6761 | 0.40696 (ff 85 C) | met on the schematic |
-| RD latches closed (RLE below 10 %, the replica's clear enable RLEQB above 90 %) before PRE_B falls through 90 % | at least 0.1 | 0.18293 | ns | ff temp=-40 | 0.18293 | 0.55152 | 0.13589 (ff 85 C) | met on the schematic |
-| RWL below 10 % before WWL opens past 10 % | at least 0.1 | 0.49616 | ns | ff temp=-40 | 0.49616 | 1.1354 | 0.53726 (ff 85 C) | met on the schematic |
-| WWL below 10 % before the write drivers release their bitlines (WEND below 90 %), DR2 | at least 0.1 | 0.39336 | ns | ff temp=-40 | 0.39336 | 1.1383 | 0.42171 (ff 85 C) | met on the schematic |
-| WWL below 10 % before a new write address, word or enable leaves the write flops | at least 0.1 | 1.8488 | ns | ss temp=-40 | 1.8488 | 3.4499 | 1.8506 (ss -40 C) | met on the schematic |
-| RWL below 10 % and the RD latches closed (RLE, RLEQB) before the read latches pass a new RA or RE (second review, case 1) | at least 0.1 | 0.25916 | ns | ff temp=-40 | 0.25916 | 0.64076 | 0.28493 (ff 85 C) | met on the schematic |
-| Cycles with a word line other than the addressed one open, or a word read back wrong (DR5) | at most 0 | 0 | cycles | tt | 0 | 0 | not run | met on the schematic |
-| WWL below 10 % before the bitline driven low leaves 10 %, at the bitlines themselves (DR2) | at least 0.1 | 0.78639 | ns | tt | 0.78639 | 0.78639 | not run | met on the schematic |
-| Held-high RBL above the sense trip over the whole evaluation window, both bounce timings (DR9) | at least 150 | 789.27 | mV | ff | 789.27 | 789.27 | 827.29 (ff) | met on the schematic |
+| The pattern at 200 MHz (5 ns cycle) | at most 0 | 0 | bits | tt tck_ns=5 | 0 | 0 | met on the schematic (stretch) | 0 (tt tck_ns=5) |
+| Standby current, stretch target | at most 5 | 0.16442 | uA | ff | 0.16442 | 0.16442 | met on the schematic (stretch) | 0.11851 (ff) |
+| Bits read back wrong over the whole pattern at the typical corner, with bounce | at most 0 | 0 | bits | tt temp=-40 | 0 | 0 | met on the schematic | 0 (tt temp=-40) |
+| Cells read back both as 0 and as 1 by the pattern (second review, case 2) | at least 256 | 256 | cells | tt temp=-40 | 256 | 256 | met on the schematic | 256 (tt temp=-40) |
+| Cells seen to flip both ways: written with the other value, then read back as it, to 1 and to 0 (DR11) | at least 256 | 256 | cells | tt temp=-40 | 256 | 256 | met on the schematic | 256 (tt temp=-40) |
+| Largest RD excursion from its rail, in % of the swing, in reads that return the bit read before (DR10) | at most 10 | 1.0585 | % | sf temp=-40 | 0.39196 | 1.0585 | met on the schematic | 0.97676 (sf temp=-40) |
+| PRE_B at 90 % before the read RWL at 10 % | at least 0.1 | 0.28535 | ns | ff temp=-40 | 0.28535 | 1.0836 | met on the schematic | 0.40113 (ff temp=-40) |
+| RD latches closed (RLE below 10 %, the replica's clear enable RLEQB above 90 %) before PRE_B falls through 90 % | at least 0.1 | 0.23512 | ns | ff temp=-40 | 0.23512 | 0.68738 | met on the schematic | 0.18293 (ff temp=-40) |
+| RWL below 10 % before WWL opens past 10 % | at least 0.1 | 0.6053 | ns | ff temp=-40 | 0.6053 | 1.3805 | met on the schematic | 0.49616 (ff temp=-40) |
+| WWL below 10 % before the write drivers release their bitlines (WEND below 90 %), DR2 | at least 0.1 | 0.3349 | ns | ff temp=-40 | 0.3349 | 1.0145 | met on the schematic | 0.39336 (ff temp=-40) |
+| WWL below 10 % before a new write address, word or enable leaves the write flops | at least 0.1 | 1.8197 | ns | ss temp=-40 | 1.8197 | 3.4138 | met on the schematic | 1.8488 (ss temp=-40) |
+| RWL below 10 % and the RD latches closed (RLE, RLEQB) before the read latches pass a new RA or RE (second review, case 1) | at least 0.1 | 0.32821 | ns | ff temp=-40 | 0.32821 | 0.81798 | met on the schematic | 0.25916 (ff temp=-40) |
+| Cycles with a word line other than the addressed one open, or a word read back wrong (DR5) | at most 0 | 1 | cycles | tt | 1 | 1 | missed on the schematic | 0 (tt) |
+| WWL below 10 % before the bitline driven low leaves 10 %, at the bitlines themselves (DR2) | at least 0.1 | 0.70287 | ns | tt | 0.70287 | 0.70287 | met on the schematic | 0.78639 (tt) |
+| Held-high RBL above the sense trip over the whole evaluation window, both bounce timings (DR9) | at least 150 | 807.2 | mV | ff | 807.2 | 807.2 | met on the schematic | 789.27 (ff) |
 
 ## The drawn core
 

@@ -409,6 +409,18 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   of the other (gap_rle_pre 0.683 and 0.686 ns); 0 bits wrong and 256 cells flipped both ways in both. Run
   time 21 min 40 s and 16 min 2 s.
 
+- **CI total, the extracted sign-off**: 7,293 s (122 minutes) for `bash .ci/run` on a clean clone of commit
+  fbafcd7 with an empty HOME, held to 2 cores (`taskset -c 0,1`) with no other simulation on those cores,
+  2026-12-26 01:15 UTC: exit 2, SIGNOFF FAIL (the DR5 fault refused; spec OPEN) for `theta_port`, SIGNOFF PASS for `rf_core`. The pattern pairs
+  (two runs at once, one a core) took 16 to 20 minutes at every corner, sf and fs included (tt 01:20 to 01:40,
+  ss to 01:56, ff to 02:15, sf to 02:33, fs to 02:52 UTC), against 13 to 14 minutes for the schematic pairs
+  of the first cut's CI; the time points are about as many (15,397 at tt -40 C against 14,666), so each
+  point costs more. The run ended SIGNOFF FAIL: the sign-off refused the planted fault DR5, whose row
+  (`decode_errors`) fails on the clean design too (its power-up glitch, above), and no pending row named the
+  fault; the row `theta_port:faults:dr5_wwl_alias` was added after the run. Which part of the change makes
+  each time point cost more (the extraction's devices and its 979 kept
+  couplings, the periphery's gates and loads, or two runs sharing memory) is not measured yet.
+
 ## Listed test misses
 
 - `tests/test_pattern_def.py::test_each_read_while_another_row_read_the_cycle_before_is_written[18]`
