@@ -37,7 +37,7 @@ def reduce(lines, keep_f):
     for i, line in enumerate(lines):
         if line.lower().startswith(".ends"):
             end = i
-        if not line[:1] in "Cc" or end is not None:
+        if line[:1] not in ("C", "c") or end is not None:
             out.append(line)
             continue
         fields = line.split()

@@ -52,3 +52,9 @@ def test_small_couplings_go_to_ground_on_both_sides():
 def test_no_ends_is_an_error():
     with pytest.raises(ValueError):
         pex_reduce.reduce(["C0 A B 1f\n"], 0.1e-15)
+
+
+def test_blank_and_comment_lines_pass_through():
+    lines = ["* a comment\n", "\n", ".subckt x A VSS\n", "\n", "C0 A VSS 1f\n", ".ends x\n"]
+    out, kept, moved = pex_reduce.reduce(lines, 0.1e-15)
+    assert out[:4] == lines[:4] and out[-1] == ".ends x\n"
