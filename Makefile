@@ -104,7 +104,7 @@ signoff: extract
 
 # The core's own sign-off: drc, lvs, pex and its read row (core_rwl_rd) at tt, ss and ff.
 signoff-core: extract
-	signoff run signoff/rf_core.toml | tee build/signoff_core.log; \
+	signoff run -j $(JOBS) signoff/rf_core.toml | tee build/signoff_core.log; \
 	  last=$$(tail -n 1 build/signoff_core.log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make signoff-core: $$last" >&2; exit 1;; esac
 

@@ -72,7 +72,10 @@ Crd15 rd15 0 20f
 * are those of tck = 10 ns, and the bench fails (quit 1) if the run's cycle is another.
 Vtck_ref tck_ref 0 {tck_ns}
 .save v(vdd_m) v(tck_ref)
-.tran 0.2n {17.5*tck} uic
+* Newton tolerances and the step limit as in the pattern bench (50 uV, 1 nA, steps up to 1 ns; the design
+* notes, Run times).
+.options vntol=5e-5 abstol=1e-9
+.tran 0.2n {17.5*tck} 0 1n uic
 
 .control
 run

@@ -9,7 +9,11 @@
   gap_release_ns    the smallest, over every write and column, of the time from the write's last WWL falling
                     through 10 % to the bitline driven low rising through 10 % (the drivers' release, DR2); a
                     write whose WWL does not open and close within its cycle, or whose bitline does not fall
-                    before WWL closes or does not rise again before the next edge, counts as -tck
+                    before WWL closes or does not rise again before the next edge, counts as -tck. The bitline
+                    is taken as driven low from the first sample below 10 % once the write's WWL has passed
+                    90 % (the drivers drive before WWL opens): before the first write a pair floats at its
+                    leakage level (about 0.2 V), which the bounced rails move across 10 % (DR11's start, the
+                    design notes)
 A word line is open when it passes 50 % of the swing; levels are fractions of the swing between v(vss_b) and
 v(vdd_b). Cycle n runs from edge n to edge n + 1 (the last to the nominal edge 17, where the run ends).
 The bench (benches/decode.sp): edge n writes row n (n = 0..15) with n in every nibble and reads row n - 1
@@ -71,6 +75,12 @@ def analyse(w):
         inside = (t >= start) & (t < stop)
         return {r for r, v in enumerate(lines) if (frac(v)[inside] > 0.5).any()}
 
+    def opened_at(start, stop):
+        """When the first WWL rose through 90 % in [start, stop); None if none did."""
+        ups = [first(t, v, lvl(0.9), +1, start, stop) for v in wwl]
+        ups = [u for u in ups if u is not None]
+        return min(ups) if ups else None
+
     def closed(start, stop):
         """When the last WWL that rose through 10 % in [start, stop) fell back through 10 %; None if none
         rose, or one did not fall before stop."""
@@ -105,12 +115,14 @@ def analyse(w):
         if wrow is None:
             continue
         w_closed = closed(start, stop)
+        w_open = opened_at(start, stop)
+        w_open = start if w_open is None else w_open
         for j in range(BITS):
             low = wbl[j] if not data(wrow) >> j & 1 else wblb[j]
             gap = -tck
             if w_closed is not None:
-                # driven low: the first sample below 10 % from the edge until the last WWL has closed
-                down = np.nonzero((t >= start) & (t <= w_closed) & (frac(low) < 0.1))[0]
+                # driven low: the first sample below 10 % from WWL's opening until the last WWL has closed
+                down = np.nonzero((t >= w_open) & (t <= w_closed) & (frac(low) < 0.1))[0]
                 rose = first(t, low, lvl(0.1), +1, t[down[0]], stop) if down.size else None
                 if rose is not None:
                     gap = rose - w_closed

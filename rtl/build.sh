@@ -17,7 +17,7 @@ if ! SRC=rtl/rf_logic.sv OUT="$tmp/rf_logic.json" TMPDIR=/tmp \
      yosys -q -l "$tmp/yosys.log" -c rtl/synth.tcl >/dev/null 2>&1; then
   echo "build.sh: Yosys failed on rtl/rf_logic.sv:" >&2; tail -n 30 "$tmp/yosys.log" >&2; exit 1
 fi
-python3 scripts/netlist_logic.py "$tmp/rf_logic.json" "$kit" "$tmp/rf_logic.spice"
+python3 scripts/netlist_logic.py "$tmp/rf_logic.json" "$kit" "$tmp/rf_logic.spice" --wires rtl/wire_loads.txt
 
 want=".subckt rf_logic CLK WE WA0 WA1 WA2 WA3 $(printf 'WD%d ' $(seq 0 15))RE RA0 RA1 RA2 RA3"
 want+=" WAQ0 WAQ1 WAQ2 WAQ3 $(printf 'WDQ%d ' $(seq 0 15))WEN WEND RAQ0 RAQ1 RAQ2 RAQ3 REN RLE PRE_B VDD VSS"

@@ -50,8 +50,11 @@ module rf_logic (
 
   // Clock input buffer: drives LG's gate and the delay chain.
   (* keep *) sky130_fd_sc_hd__clkbuf_4 u_ckb (.A(CLK), .X(clk_b));
-  // Flop clock: 21 dfxtp clock pins, about 40 fF with wire.
-  (* keep *) sky130_fd_sc_hd__clkbuf_4 u_ckf (.A(CLK), .X(clk_f));
+  // Flop clock: 21 dfxtp clock pins (about 36 fF) and their wire (23 fF, rtl/wire_loads.txt). clkbuf_16, not
+  // _4: the write inputs may change 0.38 ns after CLK at the macro's pins (the pattern bench's hold, ss -40 C
+  // with bounce), and with the wire a clkbuf_4 put clk_f 0.48 ns after CLK (every flop took the next cycle's
+  // input); a clkbuf_16 puts it 0.29 ns after (the design notes, Flop clock and hold).
+  (* keep *) sky130_fd_sc_hd__clkbuf_16 u_ckf (.A(CLK), .X(clk_f));
 
   // t_d: must exceed the read word line's closing (REN fall through the decoder, about 0.3 ns).
   // Delay cells are clkdlybuf4s*: the kit's dlygate4sd3_1 holds a pfet_01v8_hvt (W 0.42, L 0.5)

@@ -1,6 +1,7 @@
 """Writes the defined start of every macro bench: the `.ic` of each cell's Q and QB, one include a bench
 (the design review, DR11: a transient started from ngspice's operating point began with every cell at
-Q = QB = 0.35 V; each bench starts instead from these states with `uic`).
+Q = QB = 0.35 V; each bench starts instead from these states with `uic`, except `decode`, which starts from
+the operating point with these nodes held, so that its periphery starts idle: benches/decode.sp).
 
   pattern_ic.inc   each row holds the inverse of the first word the pattern writes into it
                    (measure/pattern.py, start_words), so that every write of the pattern flips every cell

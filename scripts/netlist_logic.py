@@ -2,6 +2,7 @@
 """Write a Yosys JSON netlist of kit cells as a SPICE subcircuit of sky130_fd_sc_hd cells.
 
 Usage: netlist_logic.py NETLIST.json KIT.spice OUT.spice [--top rf_logic] [--source rtl/rf_logic.sv]
+                        [--wires WIRES.txt]
 
 Ports keep the module's declaration order, buses flattened LSB first (WA[0] -> WA0), then VDD VSS.
 Each cell becomes one X line with its nodes in the kit subcircuit's pin order; VPWR and VPB go to
@@ -9,6 +10,10 @@ VDD, VGND and VNB to VSS. Internal nets take their source names where they have 
 depends on the input alone (cells in natural order of instance name), so a rebuild compares byte for byte.
 Anything the script cannot place (an unknown cell, a bus pin, an input left open, two ports on one
 net, a name clash in SPICE's case-blind namespace) stops it with a message and exit status 1.
+
+--wires names estimated wire loads on inner nets of the block (not drawn yet): each line of the file is
+`NET CAP REASON...` (CAP in SPICE units, e.g. 23.2f; '#' starts a comment), and becomes a capacitor from NET to
+VSS with its reason as a comment, after the cells. A net the netlist does not have stops the script.
 """
 import argparse
 import json
@@ -61,7 +66,22 @@ def bit_names(name, info):
     return [safe(name) + str(off + (w - 1 - i if upto else i)) for i in range(w)]
 
 
-def convert(design, kit, top="rf_logic", source="rtl/rf_logic.sv"):
+def read_wires(path):
+    """[(net, cap, reason)] from a --wires file; a malformed line stops the script."""
+    wires = []
+    with open(path) as f:
+        for k, raw in enumerate(f, 1):
+            line = raw.split("#", 1)[0].strip()
+            if not line:
+                continue
+            words = line.split(None, 2)
+            if len(words) < 3 or not re.fullmatch(r"[0-9.]+(e-?[0-9]+)?[fpa]?", words[1], re.I):
+                raise NetlistError(f"{path}:{k}: expected NET CAP REASON, got {line!r}")
+            wires.append((words[0], words[1], words[2]))
+    return wires
+
+
+def convert(design, kit, top="rf_logic", source="rtl/rf_logic.sv", wires=()):
     mod = design["modules"].get(top)
     if mod is None:
         raise NetlistError(f"no module {top} in the JSON")
@@ -151,6 +171,11 @@ def convert(design, kit, top="rf_logic", source="rtl/rf_logic.sv"):
            f"* {len(lines)} kit cells: " + ", ".join(f"{n} {t}" for t, n in sorted(count.items())),
            f".subckt {top} " + " ".join(ports + ["VDD", "VSS"])]
     out += [f"{inst} {' '.join(nodes)} {ctype}" for inst, nodes, ctype in lines]
+    nodes_used = {n.lower(): n for _, nodes, _ in lines for n in nodes}
+    for name, cap, reason in wires:
+        if name.lower() not in nodes_used or name.lower() in ("vdd", "vss"):
+            raise NetlistError(f"wire load on {name}: the netlist has no such inner net")
+        out += [f"* estimated wire load: {reason}", f"Cw_{safe(name)} {nodes_used[name.lower()]} VSS {cap}"]
     out += [f".ends {top}", ""]
     return "\n".join(out)
 
@@ -162,11 +187,13 @@ def main(argv=None):
     ap.add_argument("out")
     ap.add_argument("--top", default="rf_logic")
     ap.add_argument("--source", default="rtl/rf_logic.sv")
+    ap.add_argument("--wires", help="estimated wire loads on inner nets: lines of NET CAP REASON")
     a = ap.parse_args(argv)
     try:
         with open(a.json) as f:
             design = json.load(f)
-        text = convert(design, kit_pins(a.kit_spice), a.top, a.source)
+        wires = read_wires(a.wires) if a.wires else ()
+        text = convert(design, kit_pins(a.kit_spice), a.top, a.source, wires)
     except (NetlistError, OSError, json.JSONDecodeError, KeyError) as e:
         print(f"netlist_logic.py: {e}", file=sys.stderr)
         return 1

@@ -48,14 +48,15 @@ def edge(n):
 
 
 def build(bounce=0.0, wwl_extra=None, wwl_none=(), rwl_row=None, rd_words=None, wwl_down=None, bl_up=None,
-          bl_stuck=(), extra_pulses=(), clk_skip=(), clk_shift=None, t_end=None):
+          bl_stuck=(), extra_pulses=(), clk_skip=(), clk_shift=None, t_end=None, bl_start=1.0):
     """{name: array} as rawfile.read gives it; times in seconds.
 
     wwl_extra {cycle: [rows]}: more WWLs open with the addressed one; wwl_none: write cycles with no WWL;
     rwl_row {cycle: row}: the RWL that opens instead; rd_words {cycle: word}: the word RD shows instead;
     wwl_down {cycle: ns after f}: WWL's fall; bl_up {(cycle, column): ns after f}: that low bitline's rise;
     bl_stuck: (cycle, column) whose bitline is not driven low; extra_pulses: (name, up_ns, down_ns[, height])
-    more pulses on a node, to a fraction `height` of the swing (default 1); clk_skip: edges left out; clk_shift {edge: ns}: CLK's rise moved."""
+    more pulses on a node, to a fraction `height` of the swing (default 1); clk_skip: edges left out; clk_shift {edge: ns}: CLK's rise moved;
+    bl_start: every bitline's fraction of the swing from t = 0 until its first ramp."""
     end = edge(17) if t_end is None else t_end
     fixed = ("time", "v(vdd_ref)", "v(tck_ref)", "v(vdd_b)", "v(vss_b)")
     ramps = {name: [] for name in saved_names() if name not in fixed}
@@ -108,7 +109,7 @@ def build(bounce=0.0, wwl_extra=None, wwl_none=(), rwl_row=None, rd_words=None, 
     out = {"time": t * 1e-9, "v(vdd_ref)": np.full(t.size, VDD), "v(tck_ref)": np.full(t.size, TCK),
            "v(vdd_b)": hi, "v(vss_b)": lo}
     for name, rs in ramps.items():
-        start = 1.0 if re.fullmatch(r"v\(xdut\.wblb?\d+\)", name) else 0.0
+        start = bl_start if re.fullmatch(r"v\(xdut\.wblb?\d+\)", name) else 0.0
         times, values, now = [0.0], [start], start
         for begin, width, value in sorted(rs):
             if value == now:
@@ -267,3 +268,16 @@ def test_main_fails(tmp_path, flat, capsys, case):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert captured.err.startswith("decode.py: ")
+
+
+def test_floating_pair_before_the_first_write():
+    # Before the first write every bitline floats low (the operating point's leakage level), and the one cycle 0
+    # drives low drifts up through 10 % and back (0 -> 15 % from f to f + 0.4, as the bounce returns)
+    # before its driver takes it at f + 0.4 and WWL opens at f + 0.7: that drift is no release; the release gap
+    # stays 0.14 ns. The other side of each pair stays low until its own first drive, which is no write error.
+    f = edge(0) + TCK / 2
+    w = build(bl_start=0.0, extra_pulses=[("v(xdut.wbl0)", f + 0.1, f + 0.3, 0.15)])
+    x = (w["v(xdut.wbl0)"] - w["v(vss_b)"]) / (w["v(vdd_b)"] - w["v(vss_b)"])
+    t = w["time"] * 1e9
+    assert x[t < f].max() < 0.1 and x[(t > f) & (t < f + 0.4)].max() > 0.1   # the case holds the drift
+    check(decode.analyse(w), CLEAN)

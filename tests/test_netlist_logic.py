@@ -87,3 +87,43 @@ def test_committed_rf_logic_ports():
              + ["WEN", "WEND"] + [f"RAQ{i}" for i in range(4)] + ["REN", "RLE", "PRE_B", "VDD", "VSS"])
     assert ".subckt rf_logic " + " ".join(ports) in text
     assert not any(line.lower().startswith((".include", ".lib")) for line in text)
+
+
+def run_wires(tmp_path, design, wires_text):
+    src = tmp_path / "w.json"
+    src.write_text(json.dumps(design))
+    wires = tmp_path / "wires.txt"
+    wires.write_text(wires_text)
+    out = tmp_path / "w.spice"
+    rc = netlist_logic.main([str(src), str(KIT), str(out), "--top", "tiny", "--source", "tiny.sv",
+                             "--wires", str(wires)])
+    return rc, (out.read_text() if out.exists() else None)
+
+
+def test_wire_load_on_inner_net(tmp_path, tiny):
+    rc, text = run_wires(tmp_path, tiny, (CASES / "tiny_wires.txt").read_text())
+    assert rc == 0
+    lines = text.splitlines()
+    # after the cells, before .ends, with its reason
+    assert lines[-3:] == ["* estimated wire load: the inverted clock to both flops, 22 um x 0.2 fF/um",
+                          "Cw_ck_n ck_n VSS 4.5f", ".ends tiny"]
+
+
+def test_wire_load_unknown_net_fails(tmp_path, tiny):
+    rc, text = run_wires(tmp_path, tiny, "clk_x 4.5f no such net\n")
+    assert rc == 1 and text is None
+
+
+def test_wire_load_malformed_line_fails(tmp_path, tiny):
+    rc, text = run_wires(tmp_path, tiny, "ck_n four_fF no value\n")
+    assert rc == 1 and text is None
+
+
+def test_wire_load_on_supply_fails(tmp_path, tiny):
+    rc, text = run_wires(tmp_path, tiny, "VSS 4.5f a rail is not a wire\n")
+    assert rc == 1 and text is None
+
+
+def test_committed_rf_logic_has_clock_wire():
+    text = (ROOT / "cells" / "rf_logic.spice").read_text().splitlines()
+    assert "Cw_clk_f clk_f VSS 23.2f" in text

@@ -175,11 +175,11 @@ def test_timing_helpers():
 
 
 def test_bench_runs_to_the_pattern_end():
-    # benches/pattern.sp stops its transient at `.tran STEP {t_stop}`; t_stop is defined once, in the
+    # benches/pattern.sp stops its transient at `.tran STEP {t_stop} [TSTART TMAX]`; t_stop is defined once, in the
     # stimulus file that the bench includes (benches/pattern_stim.spice), in cycles: `.param t_stop={N*tck}`
     deck = (ROOT / "benches" / "pattern.sp").read_text()
-    found = re.search(r"^\.tran\s+\S+\s+\{t_stop\}(\s+uic)?\s*$", deck, re.M | re.I)
-    assert found, "no .tran line of the form `.tran STEP {t_stop}` in benches/pattern.sp"
+    found = re.search(r"^\.tran\s+\S+\s+\{t_stop\}(\s+0\s+\S+)?(\s+uic)?\s*$", deck, re.M | re.I)
+    assert found, "no .tran line of the form `.tran STEP {t_stop} [0 TMAX]` in benches/pattern.sp"
     assert re.search(r"^\.include\s+pattern_stim\.spice\s*$", deck, re.M | re.I), \
         "benches/pattern.sp does not include pattern_stim.spice"
     stim = (ROOT / "benches" / "pattern_stim.spice").read_text()

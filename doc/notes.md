@@ -297,13 +297,40 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   row: the logic holds the 5 ns cycle at tt and faster only) WEND falls 1.7 ns before WWL closes; 0 bits
   wrong with the old drivers, 44 with the equaliser, whose pair at VDD/2 disturbs a cell with its WWL open
   more than two high lines did. gap_wwl_release (every corner, 10 ns) is what keeps writes safe.
-- **Open: power-up glitch on the word lines in the decode bench.** With the predecoded lines' 15-18 fF of
-  wire, the decode bench's power-up (uic, the supply at full value at t = 0) opens WWL0, RWL0 and RWL1 for
-  about 0.1 ns (peaks 1.1-1.4 V at 0.18 ns): the lines start near 0.7 V, the selected state, and take 0.2 ns
-  to rise through their pull-ups, while the NOR and driver follow at once. decode_errors reads 1 cycle at tt.
-  Wider predecoder pull-ups (EN PMOS 3 -> 5 um, address PMOS 1 -> 2 um) only lowered the peak from 0.92 to
-  0.74 V in a block deck (rf_dec alone at tt, /work/runs/B2/pu); the same deck with the supply ramped
-  over 1 ns peaks at 0.38 V, as without the wires: the glitch needs the instant supply step. Not fixed.
+- **Power-up glitch on the word lines in the decode bench (fixed in the bench's start).** With the predecoded
+  lines' 15-18 fF of wire, the decode bench's power-up (uic, the supply at full value at t = 0) opened WWL0,
+  RWL0 and RWL1 for about 0.1 ns (peaks 1.1-1.4 V at 0.18 ns): the lines start near 0.7 V, the selected state,
+  and take 0.2 ns to rise through their pull-ups, while the NOR and driver follow at once. decode_errors read
+  1 cycle at tt. Wider predecoder pull-ups (EN PMOS 3 -> 5 um, address PMOS 1 -> 2 um) only lowered the peak
+  from 0.92 to 0.74 V in a block deck (rf_dec alone at tt); the same deck with the supply ramped over 1 ns
+  peaks at 0.38 V, as without the wires: the glitch needs the instant supply step, which no chip makes. Fix:
+  see The decode bench's start, below.
+- **The decode bench's start.** The decode bench checks that no word line opens before edge 0, so it must
+  begin with the macro idle, not powering up. It now starts from ngspice's operating point with the cells'
+  Q and QB and the write-enable flop held by the same `.ic` (no `uic`; the `.ic` are released when the
+  transient begins): CLK low, every predecoded line at its idle level, no word line above 0 V before edge 0.
+  The other macro benches keep `uic`: their figures begin after edge 0 and `pattern` checks each row's start
+  at edge 0, and the operating point costs about 37 s a run (90 iterations of the whole macro; `decode` cut
+  to 8 ns by hand in a copy of the CI's run folder, tt, 2026-12-26 04:20 UTC: 45 s of analysis, 7.8 s of it
+  the transient). A measure that this start exposed: before the first write each bitline pair floats at its
+  leakage level (about 0.2 V; from uic it began at 0 V), which moves across 10 % of the swing as the bounced
+  rails move, and `measure/decode.py` took that for a release (gap_release_ns -1.48 ns). The bitline driven
+  low is now taken from the first sample below 10 % once the write's WWL has passed 90 % (the drivers drive
+  before WWL opens; tests/test_decode_measure.py, test_floating_pair_before_the_first_write, which the old
+  measure fails). `signoff sim signoff/theta_port.toml decode --corner tt` (extracted core, 2026-12-26 04:27
+  UTC): wrong_cycles 0, bit_errors 0 of 256, gap_release_ns 0.702. The planted faults on this start
+  (`signoff run signoff/theta_port.toml --only faults`, 04:30 to 04:38 UTC): DR2 gap_release_ns -0.312 ns,
+  DR5 wrong_cycles 2 (no WWL at address 5; WWL5 with WWL6 at address 6): both caught.
+- **Flop clock and hold.** The flop clock inside the logic (clk_f: 21 dfxtp_1 clock pins, about 36 fF) had
+  no wire load; with its estimate (116 um, 23.2 fF, `rtl/wire_loads.txt`, added to the generated netlist by
+  `scripts/netlist_logic.py --wires`) the pattern at ss 1.62 V -40 C read 238 bits wrong and flipped 50
+  cells (`signoff sim signoff/theta_port.toml pattern --corner ss --at temp=-40 --at tck_ns=10`, 2026-12-26
+  04:31 UTC): every write landed one row on, in the row of the next cycle's address. Cause: a hold miss at
+  the write flops. The bench's inputs change 0.5 ns after its clock edge and reach the flops 0.38 to 0.47 ns
+  after the macro's CLK pin; the clkbuf_4 put clk_f 0.48 ns after CLK at the bounced 1.32 V rail (the same
+  run's deck cut to 26 ns by hand, clk_f saved). Fix: clk_f from a clkbuf_16 (0.29 ns; a clkbuf_8 gave 0.35
+  ns). The hold margin at ss -40 C with bounce is then about 0.09 ns at the first input change (0.38 ns
+  against 0.29 ns); the datasheet's hold time of WE, WA and WD is to be measured (issue 7).
 - **`rbl_hold` counted a CLK rise at power-up.** `signoff sim signoff/theta_port.toml rbl_hold --corner ff`
   (2026-12-26 00:57 UTC, extracted core, REN and RLE on the CLK pin) stopped in its post script: "5 CLK rises,
   expected 4". From the uic start CLK stands at 0.97 V at 0.2 ps and passes mid-rail (0.99 V at ff) upward
@@ -420,6 +447,41 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   fault; the row `theta_port:faults:dr5_wwl_alias` was added after the run. Which part of the change makes
   each time point cost more (the extraction's devices and its 979 kept
   couplings, the periphery's gates and loads, or two runs sharing memory) is not measured yet.
+
+- **Where the pattern's time goes, and what was cut (2026-12-26).** The first 60 ns of the tt 85 C pattern
+  (10 ns cycle), from the CI's run folder of fbafcd7 (the extracted core), ngspice 45 by hand, each deck
+  alone on a core of its own (`taskset -c 4..7`, four at once, 04:24 UTC), `rusage all`: 2,047 time points
+  (512 of them rejected), 8,334 Newton iterations, 114 s of analysis, 13 ms an iteration, 70 % of it loading
+  the devices (about 3,900 kit devices: the extracted core 2,398, the logic about 830, decoders, drivers and
+  the bench's input buffers the rest; the kit's model cards set rbodymod = 1 and a drain and source sheet
+  resistance, which give each device internal nodes: 21,000 equations). Accepted points cluster where the circuit moves: 100 a cycle in the 2 ns
+  after CLK rise (the read), 150 from CLK fall to 3.8 ns after it (the write, WEND's delay chain), and the
+  0.2 ns step limit in the quiet rest. Tried on that slice: `itl4=40` no change (the rejections are the
+  truncation error's, not Newton's); `bypass=0` 137 s (the sign-off's bypass saves 20 %); `trtol=2` 83 s but
+  WEND's falling edges moved 40 to 52 ps, `trtol=3` 70 s and 86 ps (rejected, as Gear was: windows are judged
+  at 0.1 ns); Newton tolerances of 50 uV and 1 nA (`vntol=5e-5 abstol=1e-9`, HSPICE's ABSV and ABSI) 109 s;
+  the step limit at 1 ns 111 s; both 102 s (1,461 accepted, 510 rejected, 7,875 iterations), every crossing
+  of every saved node at 10, 50 and 90 % within 8.3 ps (WEND) except the power-up glitch before edge 0. Whole
+  runs with and without both (`signoff sim signoff/theta_port.toml pattern --corner C --at temp=-40 --at
+  tck_ns=10`, each on a core of its own with up to six other runs on the machine, 04:31 to 04:52 UTC): ff
+  1,249 -> 1,104 s, every printed figure within 1.5 ps (access 1.0184 and 1.0183 ns, gap_rle_pre 0.2326 and
+  0.2316 ns); ss 1,202 -> 1,072 s, every figure within 12 ps (gap_wwl_release 1.0318 and 1.0199 ns, the
+  largest; access not measured in that pair: both runs had the hold miss of Flop clock and hold, the same
+  circuit in each). The `pattern` bench takes both (`.options` and `.tran` in benches/pattern.sp), and so do
+  the two other macro benches of many cycles, `decode` and `power` (17 cycles each; checked below); the
+  sign-off's options (`trtol=1`, the time-step control) and `rbl_hold`, `standby`, `cell_hold`,
+  `cell_write` and `core_read` are unchanged. With the flop clock's fix the three runs (ss and ff -40 C,
+  tt with the 5 ns cycle; 04:55 to 05:14 UTC, three at once, one a core, nothing else on the machine) took
+  1,128, 1,122 and 885 s: 0 bits wrong, 256 cells flipped both ways, access 3.574 ns at ss -40 C. Tried
+  as well, on the 60 ns slice with both settings: `xmu` 0.45, 0.4 and 0.3 (trapezoidal damped towards
+  backward Euler): 1,418 to 1,437 accepted points against 1,461, no faster (05:20 UTC). That slice with both
+  settings took 102 s at 04:24 and 126 s at 05:20 UTC, four decks at once each time: this machine is a
+  virtual one, and the same work varies by a fifth with the host's load.
+- **Run time and the machine's load.** The same decks take longer when the other cores are busy: the tt
+  -40 C pattern took 894 s alone on a core with up to five other ngspice runs on the machine (2026-12-25),
+  1,167 s in CI's pair on cores 0 and 1 (fbafcd7), and the ss and ff runs above 1,072 to 1,249 s with six
+  others. The cores share one 32 MB L3 cache and the memory; each run holds about 3 GB. The final CI
+  timing is made with nothing else running on the machine.
 
 ## Listed test misses
 
