@@ -43,43 +43,46 @@ status words are the sign-off's own: it says "on the schematic" because the peri
 drivers) is not drawn and runs from its schematics, while rf_core runs from its extraction; `cell_hold`
 and `cell_write` judge the cell's schematic, as the specification asks. The column "First cut" gives the figure of the sign-off run of commit b599ae2 (CI of
 2026-12-25 20:01 UTC), which judged the schematic with estimated core loads and no periphery loads. The
-run's verdict: SIGNOFF FAIL, exit 2 (not signed off). Every spec row that failed stands in `signoff/pending` (`decode_errors`, `model_access`: spec OPEN, 22 of 24 passed), but the faults check failed: the planted fault DR5 reruns `decode_errors`, which the clean design already misses, and the sign-off refused it ("fails without the fault too, so it can catch nothing"); its pending row (`theta_port:faults:dr5_wwl_alias`) was added after the run, and the whole CI has not been run again since (see below).
+run's verdict: SIGNOFF OPEN, exit 0 (not signed off): spec 23 of 24 rows passed, the one open row
+(`model_access`: the model is not built yet) stands in `signoff/pending`; both planted faults caught (DR2:
+decode_release -0.312 ns; DR5: decode_errors 2 cycles); goals met.
 
 Run: `bash .ci/run` (which runs `make test`: pytest, the rebuilt views, the layout and its extraction,
-`signoff run signoff/rf_core.toml` and `signoff run -j 2 signoff/theta_port.toml` with its two planted
-faults) on a clean clone of commit fbafcd7 with an empty HOME, held to 2 cores (`taskset -c 0,1`),
-2026-12-26 01:15 to 03:17 UTC: 7,293 s, 122 minutes in all, over the 110 minutes that CI on a 2-core machine allows and over its 120 (`signoff/pending`, `run_time`). Temperatures are the
-corner's own unless the row names -40 and 85 C. `signoff/rf_core.toml` in the same run: SIGNOFF PASS (drc,
-lvs, pex; `core_rwl_rd`).
+`signoff run -j 2 signoff/rf_core.toml` and `signoff run -j 2 signoff/theta_port.toml` with its two planted
+faults) on a clean clone of commit 977d8be with an empty HOME, held to 2 cores (`taskset -c 0,1`), nothing
+else running on the machine, 2026-12-26 05:26 to 07:18 UTC: 6,536 s, 109 minutes in all (pytest, the build
+and the rf_core sign-off 5.7 minutes, spec 97, faults 6.3), under the 110 minutes that CI on a 2-core machine allows, by
+one minute. Temperatures are the corner's own unless the row names -40 and 85 C. `signoff/rf_core.toml` in
+the same run: SIGNOFF PASS (drc, lvs, pex; `core_rwl_rd`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | First cut (worst, where) |
 |---|---|---|---|---|---|---|---|---|
 | Bits read back wrong over the whole pattern, with supply and ground bounce | at most 0 | 0 | bits | tt temp=-40 | 0 | 0 | met on the schematic | 0 (tt temp=-40) |
 | Bits read back and compared: 16 address-unique words and their 16 inverses | at least 512 | 560 | bits | tt temp=-40 | 560 | 560 | met on the schematic | 560 (tt temp=-40) |
-| Read access, from the clock edge that starts evaluation to valid RD, worst over the pattern | at most 4 | 3.5356 | ns | ss temp=-40 | 2.8339 | 3.5356 | met on the schematic | 3.7145 (ss temp=-40) |
+| Read access, from the clock edge that starts evaluation to valid RD, worst over the pattern | at most 4 | 3.5738 | ns | ss temp=-40 | 2.8508 | 3.5738 | met on the schematic | 3.7145 (ss temp=-40) |
 | Hold SNM of the 8T cell, mean of 30 mismatch samples, at 1.62 V | at least 200 | 536.96 | mV | sf temp=-40 vdd=1.62, mean of 30 samples | 536.96 | 681.06 | met on the schematic | 536.96 (sf temp=-40 vdd=1.62, mean of 30 samples) |
 | Hold SNM sigma of 30 samples; no mean exceeds vdd/2 = 810 mV, so a larger sigma already fails the 4-sigma goal | at most 152 | 12.76 | mV | sf temp=85 vdd=1.62, sigma of 30 samples | 10.684 | 12.76 | met on the schematic | 12.76 (sf temp=85 vdd=1.62, sigma of 30 samples) |
 | Write trip of the 8T cell, mean of 30 mismatch samples, at 1.62 V | at least 200 | 511.44 | mV | fs temp=-40 vdd=1.62, mean of 30 samples | 511.44 | 722.02 | met on the schematic | 511.44 (fs temp=-40 vdd=1.62, mean of 30 samples) |
 | Write trip sigma of 30 samples; no trip exceeds vdd = 1620 mV, so a larger sigma already fails the 4-sigma goal | at most 355 | 31.634 | mV | fs temp=85 vdd=1.62, sigma of 30 samples | 30.101 | 31.634 | met on the schematic | 31.634 (fs temp=85 vdd=1.62, sigma of 30 samples) |
-| Held-high RBL above the sense trip point at the end of evaluation, 15 leaking read stacks, bounce | at least 150 | 807.67 | mV | ff | 807.67 | 807.67 | met on the schematic | 798.61 (ff) |
-| Supply current with the clock stopped and the bitlines precharged, logic included | at most 15 | 0.16442 | uA | ff | 0.16442 | 0.16442 | met on the schematic | 0.11851 (ff) |
-| Average power at 100 MHz, a read and a write every cycle, logic included | at most 1 | 0.91954 | mW | tt | 0.91954 | 0.91954 | met on the schematic | 0.89222 (tt) |
+| Held-high RBL above the sense trip point at the end of evaluation, 15 leaking read stacks, bounce | at least 150 | 807.32 | mV | ff | 807.32 | 807.32 | met on the schematic | 798.61 (ff) |
+| Supply current with the clock stopped and the bitlines precharged, logic included | at most 15 | 0.1565 | uA | ff | 0.1565 | 0.1565 | met on the schematic | 0.11851 (ff) |
+| Average power at 100 MHz, a read and a write every cycle, logic included | at most 1 | 0.94017 | mW | tt | 0.94017 | 0.94017 | met on the schematic | 0.89222 (tt) |
 | Model's read access time against the extracted macro at the same corner | at most 10 |  | % |  |  |  | not measured | not measured |
 | The pattern at 200 MHz (5 ns cycle) | at most 0 | 0 | bits | tt tck_ns=5 | 0 | 0 | met on the schematic (stretch) | 0 (tt tck_ns=5) |
-| Standby current, stretch target | at most 5 | 0.16442 | uA | ff | 0.16442 | 0.16442 | met on the schematic (stretch) | 0.11851 (ff) |
+| Standby current, stretch target | at most 5 | 0.1565 | uA | ff | 0.1565 | 0.1565 | met on the schematic (stretch) | 0.11851 (ff) |
 | Bits read back wrong over the whole pattern at the typical corner, with bounce | at most 0 | 0 | bits | tt temp=-40 | 0 | 0 | met on the schematic | 0 (tt temp=-40) |
 | Cells read back both as 0 and as 1 by the pattern (second review, case 2) | at least 256 | 256 | cells | tt temp=-40 | 256 | 256 | met on the schematic | 256 (tt temp=-40) |
 | Cells seen to flip both ways: written with the other value, then read back as it, to 1 and to 0 (DR11) | at least 256 | 256 | cells | tt temp=-40 | 256 | 256 | met on the schematic | 256 (tt temp=-40) |
-| Largest RD excursion from its rail, in % of the swing, in reads that return the bit read before (DR10) | at most 10 | 1.0585 | % | sf temp=-40 | 0.39196 | 1.0585 | met on the schematic | 0.97676 (sf temp=-40) |
-| PRE_B at 90 % before the read RWL at 10 % | at least 0.1 | 0.28535 | ns | ff temp=-40 | 0.28535 | 1.0836 | met on the schematic | 0.40113 (ff temp=-40) |
-| RD latches closed (RLE below 10 %, the replica's clear enable RLEQB above 90 %) before PRE_B falls through 90 % | at least 0.1 | 0.23512 | ns | ff temp=-40 | 0.23512 | 0.68738 | met on the schematic | 0.18293 (ff temp=-40) |
-| RWL below 10 % before WWL opens past 10 % | at least 0.1 | 0.6053 | ns | ff temp=-40 | 0.6053 | 1.3805 | met on the schematic | 0.49616 (ff temp=-40) |
-| WWL below 10 % before the write drivers release their bitlines (WEND below 90 %), DR2 | at least 0.1 | 0.3349 | ns | ff temp=-40 | 0.3349 | 1.0145 | met on the schematic | 0.39336 (ff temp=-40) |
-| WWL below 10 % before a new write address, word or enable leaves the write flops | at least 0.1 | 1.8197 | ns | ss temp=-40 | 1.8197 | 3.4138 | met on the schematic | 1.8488 (ss temp=-40) |
-| RWL below 10 % and the RD latches closed (RLE, RLEQB) before the read latches pass a new RA or RE (second review, case 1) | at least 0.1 | 0.32821 | ns | ff temp=-40 | 0.32821 | 0.81798 | met on the schematic | 0.25916 (ff temp=-40) |
-| Cycles with a word line other than the addressed one open, or a word read back wrong (DR5) | at most 0 | 1 | cycles | tt | 1 | 1 | missed on the schematic | 0 (tt) |
-| WWL below 10 % before the bitline driven low leaves 10 %, at the bitlines themselves (DR2) | at least 0.1 | 0.70287 | ns | tt | 0.70287 | 0.70287 | met on the schematic | 0.78639 (tt) |
-| Held-high RBL above the sense trip over the whole evaluation window, both bounce timings (DR9) | at least 150 | 807.2 | mV | ff | 807.2 | 807.2 | met on the schematic | 789.27 (ff) |
+| Largest RD excursion from its rail, in % of the swing, in reads that return the bit read before (DR10) | at most 10 | 1.0592 | % | sf temp=-40 | 0.39159 | 1.0592 | met on the schematic | 0.97676 (sf temp=-40) |
+| PRE_B at 90 % before the read RWL at 10 % | at least 0.1 | 0.28735 | ns | ff temp=-40 | 0.28735 | 1.1098 | met on the schematic | 0.40113 (ff temp=-40) |
+| RD latches closed (RLE below 10 %, the replica's clear enable RLEQB above 90 %) before PRE_B falls through 90 % | at least 0.1 | 0.23475 | ns | ff temp=-40 | 0.23475 | 0.6838 | met on the schematic | 0.18293 (ff temp=-40) |
+| RWL below 10 % before WWL opens past 10 % | at least 0.1 | 0.60633 | ns | ff temp=-40 | 0.60633 | 1.3857 | met on the schematic | 0.49616 (ff temp=-40) |
+| WWL below 10 % before the write drivers release their bitlines (WEND below 90 %), DR2 | at least 0.1 | 0.33546 | ns | ff temp=-40 | 0.33546 | 1.0257 | met on the schematic | 0.39336 (ff temp=-40) |
+| WWL below 10 % before a new write address, word or enable leaves the write flops | at least 0.1 | 1.697 | ns | ss temp=-40 | 1.697 | 3.3796 | met on the schematic | 1.8488 (ss temp=-40) |
+| RWL below 10 % and the RD latches closed (RLE, RLEQB) before the read latches pass a new RA or RE (second review, case 1) | at least 0.1 | 0.32478 | ns | ff temp=-40 | 0.32478 | 0.82204 | met on the schematic | 0.25916 (ff temp=-40) |
+| Cycles with a word line other than the addressed one open, or a word read back wrong (DR5) | at most 0 | 0 | cycles | tt | 0 | 0 | met on the schematic | 0 (tt) |
+| WWL below 10 % before the bitline driven low leaves 10 %, at the bitlines themselves (DR2) | at least 0.1 | 0.70229 | ns | tt | 0.70229 | 0.70229 | met on the schematic | 0.78639 (tt) |
+| Held-high RBL above the sense trip over the whole evaluation window, both bounce timings (DR9) | at least 150 | 806.88 | mV | ff | 806.88 | 806.88 | met on the schematic | 789.27 (ff) |
 
 ## The drawn core
 
@@ -105,14 +108,14 @@ On a fresh machine with the tools below, from the project's root:
 
 `make sim` prints the pattern's figures (bit_errors, bits_checked, cells_flipped_both, access_ns, each
 access step, rd_dip_pct, each window's smallest gap) on the schematic (`--schematic`: rf_core from
-`cells/rf_core.spice`, with no wire loads); one run takes 14 to 16 minutes on one core. `make layout` draws
+`cells/rf_core.spice`, with no wire loads); one run takes 12 to 18 minutes on one core. `make layout` draws
 the core from `layout/*.tcl` in batch Magic (`make gds`: build/layout/rf_core.gds, never committed), has
 the sign-off extract it and writes the netlist that the macro's sign-off simulates (`make extract`:
 build/layout/rf_core.pex.spice, Magic's extraction with couplings under 0.1 fF moved to ground at both
 ends, `scripts/pex_reduce.py`), and runs the sign-off's drc, lvs and pex on it (`signoff/rf_core.toml`):
 about 10 seconds (2026-12-26). `make pex-pattern CORNER=ff` runs the pattern as the sign-off does, on
 the extracted core, at the corner's own supply and temperature, and prints its figures, exiting 1 when a
-row misses; 16 minutes on one core (ss -40 C, 2026-12-25 23:34 UTC, other runs beside it). `make mc BLOCK=cell
+row misses; 16 minutes on one core (ss -40 C in the CI run named in Results, two runs at once). `make mc BLOCK=cell
 SEEDS=30` shows the sign-off's mean and sigma of the cell's hold SNM and write trip under mismatch, and
 mean less 4 sigma worked from them, by default where the specification's rows hold them (every corner, -40
 and 85 C, 1.62 V; CORNER, VDD and TEMP on the command line narrow it; about 4 minutes); it judges nothing
@@ -124,8 +127,9 @@ scripts and generators, a rebuild of every generated view (xschem netlists, the 
 SPICE, the pattern's stimulus, the benches' start files) for comparison, the layout with the core's own
 sign-off (`signoff run signoff/rf_core.toml`: drc, lvs, pex and the core's read time at tt, ss and ff), and
 `signoff run signoff/theta_port.toml` on as many cores as memory allows (`JOBS=N` to choose), planted
-faults included: 12 macro transients of 14 to 16 minutes each on one core, on the extracted core, the
-`decode` bench and its two faulted reruns of about 5 minutes each; its time on 2 cores is in Results.
+faults included: 11 `pattern` transients of 12 to 18 minutes each on one core, on the extracted core,
+the shorter macro benches (`power`, `rbl_hold`, `standby`, `decode` and the two faulted reruns of `decode`,
+2 to 6 minutes each) and 600 mismatch runs of the cell; its time on 2 cores is in Results.
 
 **Tools the project needs:** ngspice 45, xschem, Yosys (with read_slang), Magic, Netgen and KLayout (for the
 sign-off's drc, lvs and extraction), Python 3.11 with the packages of
@@ -138,7 +142,7 @@ judges every row of the specification. Only the last line `SIGNOFF PASS` of `sig
 | folder | what |
 |---|---|
 | `cells/` | leaf cells as xschem schematics (`rf_bitcell`, `rf_rcol`, `rf_repcell`, `rf_rrep`, `rf_wdrv`, `rf_predec`, `rf_wlnor`) with their generated netlists; SPICE above them (`rf_dec`, `theta_port`, and `rf_core`, written flat by `scripts/gen_core.py`); the logic's generated netlist `rf_logic.spice` |
-| `rtl/` | the logic in SystemVerilog, its Yosys script and `build.sh` |
+| `rtl/` | the logic in SystemVerilog, its Yosys script, `build.sh` and the estimated wire loads of its inner nets (`wire_loads.txt`) |
 | `benches/` | ngspice decks: `pattern`, `decode`, `cell_hold`, `cell_write`, `rbl_hold`, `standby`, `power`, `core_read`, and the start files that `scripts/gen_ic.py` writes |
 | `measure/` | Python measurement scripts (pattern and decode figures, SNM, held-high margin, raw-file reader) |
 | `scripts/` | generators (core netlist, pattern stimulus, benches' start files, logic netlist), `plot_layout.py` and `mc.py` |

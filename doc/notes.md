@@ -330,7 +330,10 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   after the macro's CLK pin; the clkbuf_4 put clk_f 0.48 ns after CLK at the bounced 1.32 V rail (the same
   run's deck cut to 26 ns by hand, clk_f saved). Fix: clk_f from a clkbuf_16 (0.29 ns; a clkbuf_8 gave 0.35
   ns). The hold margin at ss -40 C with bounce is then about 0.09 ns at the first input change (0.38 ns
-  against 0.29 ns); the datasheet's hold time of WE, WA and WD is to be measured (issue 7).
+  against 0.29 ns); the datasheet's hold time of WE, WA and WD is to be measured (issue 7). Cost, between
+  the CI runs of fbafcd7 and 977d8be (which also changed the pattern's Newton tolerances, figures within
+  12 ps): power at tt 0.920 -> 0.940 mW; read access at ss -40 C 3.536 -> 3.574 ns, CLK to REN 0.431 ->
+  0.456 ns (the clkbuf_16's input and the slower CLK edge at the pin).
 - **`rbl_hold` counted a CLK rise at power-up.** `signoff sim signoff/theta_port.toml rbl_hold --corner ff`
   (2026-12-26 00:57 UTC, extracted core, REN and RLE on the CLK pin) stopped in its post script: "5 CLK rises,
   expected 4". From the uic start CLK stands at 0.97 V at 0.2 ps and passes mid-rail (0.99 V at ff) upward
@@ -445,9 +448,21 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   point costs more. The run ended SIGNOFF FAIL: the sign-off refused the planted fault DR5, whose row
   (`decode_errors`) fails on the clean design too (its power-up glitch, above), and no pending row named the
   fault; the row `theta_port:faults:dr5_wwl_alias` was added after the run. Which part of the change makes
-  each time point cost more (the extraction's devices and its 979 kept
-  couplings, the periphery's gates and loads, or two runs sharing memory) is not measured yet.
+  each time point cost more (the extraction's devices and its 979 kept couplings, the periphery's gates and
+  loads, or two runs sharing memory) was not found; the bullets below give where the time goes now and what
+  cut it, and that the same work varies by a fifth with the host's load.
 
+- **CI total, commit 977d8be**: 6,536 s (109 minutes) for `bash .ci/run` on a clean clone of commit 977d8be
+  with an empty HOME, held to 2 cores (`taskset -c 0,1`) with nothing else running on the machine,
+  2026-12-26 05:26 to 07:18 UTC: exit 0, SIGNOFF OPEN for `theta_port` (spec 23 of 24, `model_access`
+  pending; faults 2 of 2 caught) and SIGNOFF PASS for `rf_core`. Pytest, the build and the rf_core sign-off
+  342 s (its three `core_read` runs 154 to 166 s each, two at once, against about 92 s each one at a time
+  in the CI of fbafcd7: `-j 2` saved nothing there), spec 5,812 s, faults 378 s. The pattern runs, two at a
+  time: tt -40 C 1,096 s, tt 85 C 964, ss 979 and 848, ff 933 and 807, sf 1,061 and 943, fs 1,005 and 901,
+  tt with the 5 ns cycle 744; 10,281 s of core time against 11,727 s in the CI of fbafcd7 (12 % less);
+  `decode` 330 s, `power` 271, `rbl_hold` 139, `standby` 106, the 600 mismatch runs 197 s on both cores.
+  Within the 110 minutes by one: a slower host or one more macro run puts it over (the model's bench, issue 7,
+  is to simulate a few read cycles of the macro at each corner).
 - **Where the pattern's time goes, and what was cut (2026-12-26).** The first 60 ns of the tt 85 C pattern
   (10 ns cycle), from the CI's run folder of fbafcd7 (the extracted core), ngspice 45 by hand, each deck
   alone on a core of its own (`taskset -c 4..7`, four at once, 04:24 UTC), `rusage all`: 2,047 time points
