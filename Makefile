@@ -1,5 +1,6 @@
 # Theta-port: the commands of the specification, and the project's own.
-#   make sim CORNER=ss VDD=1.62 TEMP=-40   the whole macro's pattern in ngspice, with bounce, on the schematic
+#   make sim CORNER=ss VDD=1.62 TEMP=-40   the whole macro's pattern in ngspice, with bounce, on the extracted core,
+#                                          as the sign-off runs it (SCHEMATIC=1: the pre-layout core, without its wires)
 #   make mc BLOCK=cell SEEDS=30            hold SNM and write trip of the cell under mismatch
 #   make layout                            the drawn core: Magic Tcl to GDS, then DRC, LVS and extraction
 #   make pex-pattern CORNER=ff             the pattern on the extracted core, as the sign-off runs it
@@ -36,8 +37,25 @@ REBUILT := build/rebuilt
 
 .PHONY: sim mc gds extract layout pex-pattern model netlists rebuilt test pytest signoff signoff-core install
 
+# `make sim` simulates what is signed off (the design review, DR13): rf_core from its extraction (`make extract`
+# builds it anew, about 11 s), the periphery from its schematics with their estimated wires. SCHEMATIC=1 runs the
+# pre-layout view instead (rf_core from cells/rf_core.spice, which carries no wire loads) and says so before and
+# after the sign-off's figures.
+SCHEMATIC ?=
+PATTERN = signoff sim $(CONFIG) pattern --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --at tck_ns=$(TCK)
+SIM_OUT := $(if $(SCHEMATIC),build/sim-schematic,build/sim)
+SIM_NOTE := make sim SCHEMATIC=1: the pre-layout view. rf_core runs from cells/rf_core.spice WITHOUT its wires \
+  (no extracted capacitance), so access and windows come out faster than signed off. The signed-off figures are \
+  those of make sim without SCHEMATIC.
+ifeq ($(SCHEMATIC),)
+sim: extract
+	$(PATTERN) --out $(SIM_OUT)
+else
 sim:
-	signoff sim $(CONFIG) pattern --schematic --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --at tck_ns=$(TCK)
+	@echo "$(SIM_NOTE)"
+	$(PATTERN) --schematic --out $(SIM_OUT)
+	@echo "$(SIM_NOTE)"
+endif
 
 # Hold SNM and write trip under mismatch, by default where the specification's rows hold them: every corner,
 # -40 and 85 C, 1.62 V. CORNER, VDD and TEMP given on the command line (comma lists allowed) narrow it.
@@ -72,8 +90,7 @@ layout: extract
 # The pattern on the extracted core, as the sign-off runs it, at the corner's own supply and temperature unless
 # given; prints the sign-off's figures.
 pex-pattern: extract
-	signoff sim $(CONFIG) pattern --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) \
-	  --at tck_ns=$(TCK) --out build/pex-pattern
+	$(PATTERN) --out build/pex-pattern
 
 model:
 	@echo "make model: the error model is not built yet; see signoff/pending" >&2; exit 1
