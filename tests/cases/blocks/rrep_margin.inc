@@ -1,6 +1,10 @@
-* The replica read column's timing (the design review, DR10): rf_rrep on RBLR (16 rf_repcell, 15 fF of wire)
-* gives RLEQB, the clear enable of the RD latches, to three read columns (rf_rcol, 16 rf_bitcell, 15 fF of wire
-* each) and 13 more rf_rcol standing for the rest of RLEQB's load, with RLEQB's 17 fF of wire. Row 0 is read.
+* The replica read column's timing (the design review, DR10): rf_rrep on RBLR (16 rf_repcell) gives RLEQB, the
+* clear enable of the RD latches, to three read columns (rf_rcol, 16 rf_bitcell each) and 13 more rf_rcol standing
+* for the rest of RLEQB's load. Row 0 is read.
+* Wire loads are the drawn core's (`make extract`, 2026-12-26 13:15 UTC; for each net the sum of every capacitor
+* with the net on either terminal, couplings included, lumped here to VSS): RBL 17.7 to 18.5 fF, of which the
+* largest (18.49 fF) is put on each read column; RBLR 16.88 fF; RLEQB 35.96 fF. The first cut's estimates were
+* 15.08 fF on RBL and RBLR and 17 fF on RLEQB.
 * The corner deck sets .lib (a _mm section and `.option seed=N` for a mismatch sample), .temp and .param vd
 * (supply) and b (bounce, 0.15 V on each rail, as the pattern bench). Cycle as rcol_access.inc: CLK rises at
 * 3 ns (PRE_B rises, RLE opens), RWL0 at 90 % at 4.5 ns, CLK falls at 8 ns.
@@ -17,11 +21,11 @@ Bpre pre_b 0 V=v(vss)+(v(vdd)-v(vss))*v(npre)
 Brle rle 0 V=v(vss)+(v(vdd)-v(vss))*v(nrle)
 Brwl rwl0 0 V=v(vss)+(v(vdd)-v(vss))*v(nrwl)
 Xrep rblr pre_b rle rleqb vdd vss rf_rrep
-Cwr rblr vss 15.08f
-Crleq rleqb vss 17f
+Cwr rblr vss 16.88f
+Crleq rleqb vss 35.96f
 
 Xcol rbl_col pre_b rle rleqb rd_col vdd vss rf_rcol
-Cw_col rbl_col vss 15.08f
+Cw_col rbl_col vss 18.49f
 Crd_col rd_col vss 20f
 Xcol_0 vdd vdd vss rbl_col rwl0 vdd vss rf_bitcell
 Xcol_1 vdd vdd vss rbl_col vss vdd vss rf_bitcell
@@ -41,7 +45,7 @@ Xcol_14 vdd vdd vss rbl_col vss vdd vss rf_bitcell
 Xcol_15 vdd vdd vss rbl_col vss vdd vss rf_bitcell
 Bo_rd_col o_rd_col 0 V=(v(rd_col)-v(vss))/(v(vdd)-v(vss))
 Xcola rbl_cola pre_b rle rleqb rd_cola vdd vss rf_rcol
-Cw_cola rbl_cola vss 15.08f
+Cw_cola rbl_cola vss 18.49f
 Crd_cola rd_cola vss 20f
 Xcola_0 vdd vdd vss rbl_cola rwl0 vdd vss rf_bitcell
 Xcola_1 vdd vdd vss rbl_cola vss vdd vss rf_bitcell
@@ -61,7 +65,7 @@ Xcola_14 vdd vdd vss rbl_cola vss vdd vss rf_bitcell
 Xcola_15 vdd vdd vss rbl_cola vss vdd vss rf_bitcell
 Bo_rd_cola o_rd_cola 0 V=(v(rd_cola)-v(vss))/(v(vdd)-v(vss))
 Xcolz rbl_colz pre_b rle rleqb rd_colz vdd vss rf_rcol
-Cw_colz rbl_colz vss 15.08f
+Cw_colz rbl_colz vss 18.49f
 Crd_colz rd_colz vss 20f
 Xcolz_0 vdd vdd vss rbl_colz rwl0 vdd vss rf_bitcell
 Xcolz_1 vdd vdd vss rbl_colz vss vdd vss rf_bitcell
@@ -127,7 +131,8 @@ Bo_sor o_sor 0 V=(v(xrep.sor)-v(vss))/(v(vdd)-v(vss))
 Bo_rle o_rle 0 V=(v(rle)-v(vss))/(v(vdd)-v(vss))
 * Prints (ps from RWL0 at 90 %, levels as fractions of the bounced rails): so (cola's SO at 50 %), sor (the
 * replica's SOR at 50 %), so_to_q (cola's SO at 50 % to RLEQB at 50 %), one (cola's RD at 50 %), zero (colz's
-* RD at 50 %), close (RLE at 10 % falling to RLEQB at 90 %), dip_pct (col's lowest RD, in % of the swing).
+* RD at 50 %), close (RLE at 10 % falling to RLEQB at 90 %), dip_pct (col's largest fall of RD, in % of the swing)
+* and rd_min_pct (col's lowest RD, in % of the swing: it falls when the replica is too fast).
 .control
 set num_threads=1
 option klu
@@ -148,5 +153,6 @@ let one_ps = (t_a - t_wl90)*1e12
 let zero_ps = (t_z - t_wl90)*1e12
 let close_ps = (t_qoff - t_rleoff)*1e12
 let dip_pct = (1 - rdmin)*100
-echo "RESULT so=$&so_ps sor=$&sor_ps so_to_q=$&q_ps one=$&one_ps zero=$&zero_ps close=$&close_ps dip_pct=$&dip_pct"
+let rd_min_pct = rdmin*100
+echo "RESULT so=$&so_ps sor=$&sor_ps so_to_q=$&q_ps one=$&one_ps zero=$&zero_ps close=$&close_ps dip_pct=$&dip_pct rd_min_pct=$&rd_min_pct"
 .endc

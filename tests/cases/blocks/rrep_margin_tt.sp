@@ -1,5 +1,6 @@
 * Replica read column timing (DR10) at tt, 1.8 V, 27 C, with 0.15 V supply and ground bounce; nominal devices.
-* A mismatch sample: the section tt_mm in place of tt, and ".option seed=N" (doc/notes.md, DR10, ran seeds 1-30).
+* A mismatch sample: the section tt_mm in place of tt, and ".option seed=N" (rrep_margin_mc.py writes them; the design
+* notes, DR10, Margin: on the drawn loads only the nominal deck has been run at this corner).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vd=1.8 b=0.15

@@ -142,18 +142,33 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   4.0 um). With RE low there is no RWL and RLE stays low, so RLEQB stays high and RD holds (DR3; the
   pattern's RE-low cycle after the all-ones read). The RLEQB wire (85 um, 17 fF) and RBLR's (15.08 fF)
   are in `rf_core`'s estimated loads; RWL is one cell longer (95 um, 19 fF).
-- **Margin** (tests/cases/blocks/rrep_margin_{ss,ff,tt}.sp, ngspice 45, 2026-12-25 18:30 UTC): nominal,
-  RLEQB falls 0.18 ns (ss -40 C bounced), 0.06 ns (ff -40 C) and 0.11 ns (tt) after a read column's SO at
-  50 %, and the clear then takes 0.7, 0.22 and 0.33 ns to move RD. A read stack with both devices' threshold
-  raised by the same amount (their gates driven that much below RWL and VDD), the replica nominal: at ss
-  200 mV dips RD 5.7 % and 210 mV 50 %; at tt 250 mV 1.4 % and 300 mV 34 %; at ff 300 mV 0.9 %. 200 mV is
-  5 sigma on each device (sigma-Vt about 39 mV at 0.84/0.15, the plan's 55 mV at 0.42/0.15 scaled by
-  area). Mismatch (the same decks less the column reading 0, the _mm sections, `.option seed=1..30`, every
-  device drawn, replica included): SO to
-  RLEQB at ss 202 +/- 53 ps (least 103), at ff 65 +/- 11 ps (least 47), at tt (20 seeds) 118 +/- 21 ps
-  (least 79); the largest dip 0.16 %. One ff sample (seed 14) first came out with every cell at Q = 0: its
-  operating point had failed (the tool notes, ngspice); the decks now start from `.ic` with `uic`, and seed 14 then
-  gave SO to RLEQB 65 ps, dip 0.13 %.
+- **Margin** on the drawn core's loads (tests/cases/blocks/rrep_margin_{ss,sf,tt,ff}.sp with RBL 18.49 fF, the
+  largest of the 16 read bitlines, on each read column, RBLR 16.88 fF and RLEQB 35.96 fF: each the sum of every
+  capacitor touching the net in the extraction of `make extract`, 2026-12-26 13:15 UTC, lumped to VSS; ngspice
+  45 run by hand through `python3 tests/cases/blocks/rrep_margin_mc.py DECK [--seeds 1-30] --out RUN`, two runs
+  at once, bounced by 0.15 V on each rail). so_to_q is SO at 50 % in a column reading a 1 after a 0 to RLEQB at
+  50 %; dip is the largest fall of RD, rd_min its lowest level, both in % of the swing, in the read of a 1 after
+  a 1 (the figure that fails when the replica is too fast). Nominal (2026-12-26 13:17 UTC for sf, 13:25 to 13:26
+  UTC for ss, tt, ff): ss 1.62 V -40 C so_to_q 187 ps, dip 0.072 %, rd_min 99.93 %; sf 1.62 V -40 C 159 ps,
+  0.070 %, 99.93 %; tt 1.8 V 27 C 116 ps, 0.100 %, 99.90 %; ff 1.98 V -40 C 67 ps, 0.114 %, 99.89 %. Mismatch,
+  30 seeds (`--seeds 1-30`, the kit's `_mm` section and `.option seed=N`, every device drawn, replica included):
+  ss -40 C (13:17 to 13:22 UTC) so_to_q 152 +/- 70 ps, least 20 ps (seed 27), largest dip 0.085 %, lowest rd_min
+  99.915 %; sf -40 C (13:22 to 13:25 UTC) 142 +/- 40 ps, least 70 ps (seed 27), largest dip 0.075 %, lowest
+  rd_min 99.925 %. No seed dips RD by more than 0.09 %. The drawn RBL now carries more than RBLR (18.49 against
+  16.88 fF; both 15.08 in the first cut), so the replica resolves earlier against the read column: at ss the
+  margin's mean is 2.2 sigma, which under a normal draw leaves about 1.4 % of columns with RLEQB falling before
+  SO (not seen in the 30 seeds). RLEQB may lead SO by far more: the nominal ss deck with the column reading a 1
+  after a 1 given a heavier RBL (24 to 72 fF in place of 18.49, copies run by hand, 2026-12-26 13:28 to 13:29
+  UTC), its SO rising 139 ps before RLEQB falls to 806 ps after: dip 0.03 % at -139 ps, 0.35 % at 187 ps, 1.07 %
+  at 345 ps, 0.99 % at 500 ps, then 69 % at 653 ps and 104 % at 806 ps (the clear path needs about 0.6 ns to
+  flip RD). The margin to the 10 % row is thus about 0.5 ns of RLEQB's lead at ss -40 C: the seeds' mean so_to_q
+  (152 ps) lies 9 sigma (70 ps) from it. The block deck's dips (at most 0.09 % at sf -40 C) do not account for
+  the pattern's 1.06 % at sf -40 C; that dip's source was not looked for here. The first cut's figures
+  (estimated loads, 2026-12-25 18:30 UTC): SO to RLEQB nominal 0.18, 0.11 and 0.06 ns at ss, tt and ff, under
+  mismatch 202 +/- 53 ps at ss (least 103), 118 +/- 21 at tt (20 seeds), 65 +/- 11 at ff, largest dip 0.16 %,
+  and a read stack with both thresholds raised 200 mV (5 sigma) dipped RD 5.7 % at ss. One ff sample (seed 14)
+  then came out with every cell at Q = 0, its operating point failed (the tool notes, ngspice): the decks start
+  from `.ic` with `uic` since.
 - **Results.** `signoff sim signoff/theta_port.toml pattern --corner ss --at temp=-40 --at tck_ns=10 --out
   /work/runs/B/ss2` (2026-12-25 18:48 UTC): bit_errors 0 of 560, cells flipped both ways 256, access
   3.71 ns (a 0, cleared by RLEQB; a 1 3.26 ns, against 3.16 ns in the first cut; steps of the 1: CLK to REN
