@@ -10,9 +10,9 @@ T {and RBLR's wire, so RBLR falls as the RBL of a column reading a 1, at every c
 T {it falls once SOR rises in an enabled read and rises with RLE's fall. A 1 sets its RD latch at once (RLE);} 0 -130 0 0 0.25 0.25 {}
 T {only the clear waits for RLEQB, so a 1 read after a 1 never clears (DR10). Not a late enable of the whole latch:} 0 -110 0 0 0.25 0.25 {}
 T {opened by RLE AND SOR through gates and a driver, the first-cut latch added 1.2 ns to a 1 and 2.2 ns to a 0 at ss.} 0 -90 0 0 0.25 0.25 {}
-T {Margin (tests/cases/blocks/rrep_margin decks): RLEQB falls 0.2 ns (ss -40 C bounced) to 0.06 ns (ff) after a} 0 -70 0 0 0.25 0.25 {}
-T {nominal SO, and the clear takes 0.7 to 0.22 ns more; a real stack with both devices 200 mV (5 sigma) slow in Vt} 0 -50 0 0 0.25 0.25 {}
-T {dips RD 5.7 % at ss; 30 mismatch samples each at ss and ff: largest dip 0.16 % (doc/notes.md, DR10).} 0 -30 0 0 0.25 0.25 {}
+T {Margin on the drawn loads (rrep_margin decks, RBL 18.49, RBLR 16.88, RLEQB 35.96 fF): RLEQB falls 187 ps (ss -40 C} 0 -70 0 0 0.25 0.25 {}
+T {bounced), 159 ps (sf -40 C) and 67 ps (ff) after a nominal SO; 30 mismatch seeds at ss and sf -40 C: least 20 ps,} 0 -50 0 0 0.25 0.25 {}
+T {largest dip 0.085 %; RD fails only once RLEQB leads SO by about 0.5 ns (the design notes, DR10 Margin).} 0 -30 0 0 0.25 0.25 {}
 T {RE low: no RWL and RLE low, so RLEQB stays high and every RD holds (DR3). No state: no defined start needed.} 0 -10 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=RBLR}
 C {devices/ipin.sym} -200 40 0 0 {name=p2 lab=PRE_B}
