@@ -16,7 +16,8 @@
 * instants 0.3 ns before a CLK rise. The macro has its own supply (Vvdd); the kit buffers that drive its pins have
 * another (Vpins), not counted. The rails are not bounced here: the row judges the macro's own energy at the typical
 * supply, and the unbounced rails put the full supply across the macro during evaluation.
-* Prints avg_mw, and the same over the first and the second 8 cycles (a check that one cycle settles).
+* Prints avg_mw, and the same over the first and the second 8 cycles (a check that one cycle settles); its post
+* script prints wl_start_pct (DR12).
 .param tck_ns=10
 .param tck={tck_ns*1e-9}
 .include ../cells/theta_port.spice
@@ -61,11 +62,19 @@ Crd13 rd13 0 20f
 Crd14 rd14 0 20f
 Crd15 rd15 0 20f
 
-* Defined start (the design review, DR11): .ic on each cell's Q and QB, with uic (no operating point): the
-* cells start in their states, every other node at 0 V, and the logic powers up before edge 0, whose CLK rise
-* and the low phase before it set every flop and latch.
+* Defined start (the design review, DR11 and DR12): ngspice's operating point with each cell's Q and QB and the
+* logic's write-enable flop held by .ic (no uic; the .ic are released when the transient begins), as in the decode
+* bench: the macro powered and idle, CLK low, every predecoded line at its idle level and no word line open before
+* edge 0. From uic (every other node at 0 V, the supply at full value at t = 0) the predecoded lines charge late
+* behind the word-line NORs, and a word line can open at power-up and flip its row (DR12; the design notes, The
+* macro benches' start). measure/wl_start.py (its post script) prints the highest WWL and RWL before the first
+* CLK rise (wl_start_pct).
 .include power_ic.inc
-.save i(Vvdd) v(clk) v(rd0) v(rd1) v(xdut.wwl0) v(xdut.wwl15) v(xdut.rwl15) v(xdut.xcore.rleqb)
+.save i(Vvdd) v(clk) v(rd0) v(rd1) v(xdut.xcore.rleqb)
++ v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7)
++ v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
++ v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7)
++ v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15)
 + v(xdut.xcore.xc0_0_q) v(xdut.xcore.xc7_0_q) v(xdut.xcore.xc15_0_q)
 * The supply's energy over the 16 whole cycles of edges 1-16 (from 0.3 ns before edge 1 to 0.3 ns before
 * edge 17), and over their first and second halves. The control language takes no parameters: the times
@@ -73,12 +82,15 @@ Crd15 rd15 0 20f
 Vtck_ref tck_ref 0 {tck_ns}
 .save v(vdd_m) v(tck_ref)
 * Newton tolerances and the step limit as in the pattern bench (50 uV, 1 nA, steps up to 1 ns; the design
-* notes, Run times).
-.options vntol=5e-5 abstol=1e-9
-.tran 0.2n {17.5*tck} 0 1n uic
+* notes, Run times). noinit: the operating point's node voltages are not listed in the run log.
+.options noinit vntol=5e-5 abstol=1e-9
+.tran 0.2n {17.5*tck} 0 1n
 
+* The run log's account of the start (DR12): the operating point's Newton iterations are the total less the
+* transient's, and its time the total analysis time less the transient's (rusage, after the run).
 .control
 run
+rusage time trantime totiter traniter
 write power.raw
 meas tran tck_now find v(tck_ref) at=1n
 if abs(tck_now - 10) > 1e-6

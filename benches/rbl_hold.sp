@@ -15,7 +15,8 @@
 * servo at DC, at three rail offsets; measure/rbl_hold.py interpolates it along the rails' offset at each moment.
 * measure/rbl_hold.py (reads rbl_hold.raw) prints margin_mv (RBL above the trip at the end of evaluation: CLK fall,
 * or the RD latch closed, whichever is later; the lowest column, the worse timing), margin_min_mv (the lowest over
-* both evaluation windows), each timing's margin and the trip points; it fails if a cell does not hold the data.
+* both evaluation windows), each timing's margin and the trip points, and wl_start_pct (the highest word line before
+* the first CLK rise, DR12); it fails if a cell does not hold the data.
 .param tck_ns=10
 .param tck={tck_ns*1e-9}
 .param bounce=0.15
@@ -94,12 +95,19 @@ Xramp0 ramp_rbl rep0_hi rep0_lo rep0_hi ramp0_rd rep0_hi rep0_lo rf_rcol
 Xramp1 ramp_rbl rep1_hi rep1_lo rep1_hi ramp1_rd rep1_hi rep1_lo rf_rcol
 Xramp2 ramp_rbl rep2_hi rep2_lo rep2_hi ramp2_rd rep2_hi rep2_lo rf_rcol
 
-* Defined start: .ic on each cell's Q and QB, with uic (no operating point): the cells start in their states,
-* every other node at 0 V, and the logic powers up before edge 0, whose CLK rise and the low phase before it
-* set every flop and latch (an operating point holding 256 nodes takes ngspice about 1 s an iteration here).
+* Defined start (the design review, DR11 and DR12): ngspice's operating point with each cell's Q and QB and the
+* logic's write-enable flop held by .ic (no uic; the .ic are released when the transient begins), as in the decode
+* bench: the macro powered and idle, CLK low, every predecoded line at its idle level and no word line open before
+* edge 0. From uic (every other node at 0 V, the supply at full value at t = 0) the predecoded lines charge late
+* behind the word-line NORs, and a word line can open at power-up and flip its row (DR12; the design notes, The
+* macro benches' start). The post script prints the highest WWL and RWL before the first CLK rise (wl_start_pct).
 * Every cell holds 1 (the included file is written by scripts/gen_ic.py).
 .include rbl_hold_ic.inc
-.save v(vdd_ref) v(clk) v(xdut.rle) v(xdut.rwl0) v(vdd_b) v(vss_b)
+.save v(vdd_ref) v(clk) v(xdut.rle) v(vdd_b) v(vss_b)
++ v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7)
++ v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
++ v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7)
++ v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15)
 + v(xdut.xcore.rbl0) v(xdut.xcore.rbl1) v(xdut.xcore.rbl2) v(xdut.xcore.rbl3) v(xdut.xcore.rbl4) v(xdut.xcore.rbl5)
 + v(xdut.xcore.rbl6) v(xdut.xcore.rbl7) v(xdut.xcore.rbl8) v(xdut.xcore.rbl9) v(xdut.xcore.rbl10) v(xdut.xcore.rbl11)
 + v(xdut.xcore.rbl12) v(xdut.xcore.rbl13) v(xdut.xcore.rbl14) v(xdut.xcore.rbl15)
@@ -121,11 +129,16 @@ Xramp2 ramp_rbl rep2_hi rep2_lo rep2_hi ramp2_rd rep2_hi rep2_lo rf_rcol
 + v(xdut.xcore.xc13_0_q) v(xdut.xcore.xc13_1_q) v(xdut.xcore.xc13_2_q) v(xdut.xcore.xc13_3_q) v(xdut.xcore.xc13_4_q) v(xdut.xcore.xc13_5_q) v(xdut.xcore.xc13_6_q) v(xdut.xcore.xc13_7_q) v(xdut.xcore.xc13_8_q) v(xdut.xcore.xc13_9_q) v(xdut.xcore.xc13_10_q) v(xdut.xcore.xc13_11_q) v(xdut.xcore.xc13_12_q) v(xdut.xcore.xc13_13_q) v(xdut.xcore.xc13_14_q) v(xdut.xcore.xc13_15_q)
 + v(xdut.xcore.xc14_0_q) v(xdut.xcore.xc14_1_q) v(xdut.xcore.xc14_2_q) v(xdut.xcore.xc14_3_q) v(xdut.xcore.xc14_4_q) v(xdut.xcore.xc14_5_q) v(xdut.xcore.xc14_6_q) v(xdut.xcore.xc14_7_q) v(xdut.xcore.xc14_8_q) v(xdut.xcore.xc14_9_q) v(xdut.xcore.xc14_10_q) v(xdut.xcore.xc14_11_q) v(xdut.xcore.xc14_12_q) v(xdut.xcore.xc14_13_q) v(xdut.xcore.xc14_14_q) v(xdut.xcore.xc14_15_q)
 + v(xdut.xcore.xc15_0_q) v(xdut.xcore.xc15_1_q) v(xdut.xcore.xc15_2_q) v(xdut.xcore.xc15_3_q) v(xdut.xcore.xc15_4_q) v(xdut.xcore.xc15_5_q) v(xdut.xcore.xc15_6_q) v(xdut.xcore.xc15_7_q) v(xdut.xcore.xc15_8_q) v(xdut.xcore.xc15_9_q) v(xdut.xcore.xc15_10_q) v(xdut.xcore.xc15_11_q) v(xdut.xcore.xc15_12_q) v(xdut.xcore.xc15_13_q) v(xdut.xcore.xc15_14_q) v(xdut.xcore.xc15_15_q)
-.tran 20p {4*tck+2.5e-9} uic
+* noinit: the operating point's node voltages are not listed in the run log.
+.options noinit
+.tran 20p {4*tck+2.5e-9}
 
+* The run log's account of the start (DR12): the operating point's Newton iterations are the total less the
+* transient's, and its time the total analysis time less the transient's (rusage, after the run).
 .control
 set filetype=binary
 run
+rusage time trantime totiter traniter
 write rbl_hold.raw
 .endc
 .end

@@ -1,12 +1,12 @@
 * standby: supply current of the whole macro, logic included, with the clock stopped low and the bitlines precharged
-* Defined start (a failed operating point would silently become a transient one and leave cells metastable):
-* every cell holds 1 (.ic on each cell's Q and QB) but row 0, which holds 0. Edge 0 writes row 0 with 0xFFFF and reads
+* Every cell holds 1 (.ic on each cell's Q and QB) but row 0, which holds 0. Edge 0 writes row 0 with 0xFFFF and reads
 * it (RE, RA = 0: the read row and every latch and flop of the logic pass through a defined state); then CLK stays
 * low and every input low. The array ends holding all ones, the data that leaks most: each cell's read stack has its
 * RD transistor on and only RA off against the precharged RBL (a cell at 0 puts two off transistors in series).
 * The macro has its own supply (Vvdd), apart from the kit buffers that drive its pins (Vpins). The current is
 * averaged over the last 40 ns of a 90 ns stop, after the self-timed write and the precharge are done.
-* No bounce: nothing is evaluated in standby. Prints idd_ua; the run fails (quit 1) unless all 256 cells hold 1.
+* No bounce: nothing is evaluated in standby. Prints idd_ua, and wl_start_pct from its post script (DR12); the run
+* fails (quit 1) unless all 256 cells hold 1.
 .param tck_ns=10
 .param tck={tck_ns*1e-9}
 .include ../cells/theta_port.spice
@@ -42,9 +42,13 @@ Crd13 rd13 0 20f
 Crd14 rd14 0 20f
 Crd15 rd15 0 20f
 
-* Defined start: .ic on each cell's Q and QB, with uic (no operating point): the cells start in their states,
-* every other node at 0 V, and the logic powers up before edge 0, whose CLK rise and the low phase before it
-* set every flop and latch (an operating point holding 256 nodes takes ngspice about 1 s an iteration here).
+* Defined start (the design review, DR11 and DR12): ngspice's operating point with each cell's Q and QB and the
+* logic's write-enable flop held by .ic (no uic; the .ic are released when the transient begins), as in the decode
+* bench: the macro powered and idle, CLK low, every predecoded line at its idle level and no word line open before
+* edge 0. From uic (every other node at 0 V, the supply at full value at t = 0) the predecoded lines charge late
+* behind the word-line NORs, and a word line can open at power-up and flip its row (DR12; the design notes, The
+* macro benches' start). measure/wl_start.py (its post script) prints the highest WWL and RWL before the first
+* CLK rise (wl_start_pct).
 * Row 0 holds 0, every other row 1 (the included file is written by scripts/gen_ic.py).
 .include standby_ic.inc
 * Cells holding 1: the sum of every cell's Q over VDD (a sensing source; it loads no node).
@@ -67,11 +71,20 @@ Bones ones 0 V=(
 + v(xdut.xcore.xc15_0_q)+v(xdut.xcore.xc15_1_q)+v(xdut.xcore.xc15_2_q)+v(xdut.xcore.xc15_3_q)+v(xdut.xcore.xc15_4_q)+v(xdut.xcore.xc15_5_q)+v(xdut.xcore.xc15_6_q)+v(xdut.xcore.xc15_7_q)+v(xdut.xcore.xc15_8_q)+v(xdut.xcore.xc15_9_q)+v(xdut.xcore.xc15_10_q)+v(xdut.xcore.xc15_11_q)+v(xdut.xcore.xc15_12_q)+v(xdut.xcore.xc15_13_q)+v(xdut.xcore.xc15_14_q)+v(xdut.xcore.xc15_15_q)
 + )/v(vdd_m)
 
-.save i(Vvdd) v(ones) v(clk) v(xdut.wen) v(xdut.pre_b)
-.tran 50p {10*tck} uic
+.save i(Vvdd) v(ones) v(clk) v(xdut.wen) v(xdut.pre_b) v(vdd_m)
++ v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7)
++ v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
++ v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7)
++ v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15)
+* noinit: the operating point's node voltages are not listed in the run log.
+.options noinit
+.tran 50p {10*tck}
 
+* The run log's account of the start (DR12): the operating point's Newton iterations are the total less the
+* transient's, and its time the total analysis time less the transient's (rusage, after the run).
 .control
 run
+rusage time trantime totiter traniter
 write standby.raw
 * The window in seconds (the control language takes no parameters): the last 40 ns of the 100 ns run.
 meas tran iavg avg i(Vvdd) from=60n to=100n

@@ -14,6 +14,8 @@
                     90 % (the drivers drive before WWL opens): before the first write a pair floats at its
                     leakage level (about 0.2 V), which the bounced rails move across 10 % (DR11's start, the
                     design notes)
+  wl_start_pct      the highest WWL or RWL before the first CLK rise, in % of the supply, and wwl_start_pct and
+                    rwl_start_pct apart (measure/wl_start.py, the macro benches' start, DR12)
 A word line is open when it passes 50 % of the swing; levels are fractions of the swing between v(vss_b) and
 v(vdd_b). Cycle n runs from edge n to edge n + 1 (the last to the nominal edge 17, where the run ends).
 The bench (benches/decode.sp): edge n writes row n (n = 0..15) with n in every nibble and reads row n - 1
@@ -27,6 +29,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import post  # noqa: E402
+import wl_start  # noqa: E402
 from waves import first, at, rail_level  # noqa: E402
 
 ROWS, BITS, EDGES = 16, 16, 17
@@ -127,12 +130,14 @@ def analyse(w):
                 if rose is not None:
                     gap = rose - w_closed
             gaps.append(gap)
-    return {"wrong_cycles": wrong, "wl_wrong_cycles": wl_wrong, "bit_errors": bit_errors,
-            "bits_checked": checked, "gap_release_ns": min(gaps) * 1e9}
+    figures = {"wrong_cycles": wrong, "wl_wrong_cycles": wl_wrong, "bit_errors": bit_errors,
+               "bits_checked": checked, "gap_release_ns": min(gaps) * 1e9}
+    figures.update(wl_start.from_waves(w, "decode.raw"))
+    return figures
 
 
 def main(argv):
-    return post.main(argv, "decode.raw", analyse, (Missing,))
+    return post.main(argv, "decode.raw", analyse, (Missing, wl_start.StartError))
 
 
 if __name__ == "__main__":

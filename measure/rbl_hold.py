@@ -7,6 +7,8 @@ Reads rbl_hold.raw (one transient) from $SIGNOFF_DIR and prints:
                                     returning over 1 ns after CLK fall (a) and for the return edge ending at it (b)
   margin_mv                         the worse of the two (the specification's row)
   margin_min_mv                     the lowest RBL above the trip over both evaluation windows (the project's row)
+  wl_start_pct (and wwl_, rwl_)     the highest word line before the first CLK rise, in % of the supply
+                                    (measure/wl_start.py; the macro benches' start, DR12)
 
 The bench (benches/rbl_hold.sp) has four CLK rises; the held-high reads are the second (a) and the fourth (b).
 An evaluation window runs from the CLK rise to its end: CLK fall, or RLE below 10 % of the rails if later (the
@@ -27,6 +29,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import post  # noqa: E402
+import wl_start  # noqa: E402
 from waves import crossings, rail_level  # noqa: E402
 
 ROWS = COLUMNS = 16
@@ -138,8 +141,13 @@ def analyse(w):
     return figures
 
 
+def figures(w):
+    """analyse's figures and the start's (DR12)."""
+    return {**analyse(w), **wl_start.from_waves(w, "rbl_hold.raw")}
+
+
 def main(argv):
-    return post.main(argv, "rbl_hold.raw", analyse, (KeyError, ValueError))
+    return post.main(argv, "rbl_hold.raw", figures, (KeyError, ValueError, post.Missing))
 
 
 if __name__ == "__main__":

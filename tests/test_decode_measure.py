@@ -32,7 +32,10 @@ VDD, TCK, BOUNCE = 1.8, 10.0, 0.15
 WIDTH, CLK_WIDTH, STEP = 0.2, 0.1, 0.01
 T = {"rwl_up": 0.7, "rwl_down": 4.0, "rd": 2.0, "wwl_up": 0.7, "wwl_down": 2.5, "bl_down": 0.4, "bl_up": 2.8}
 GAP = 0.14
-CLEAN = {"wrong_cycles": 0, "wl_wrong_cycles": 0, "bit_errors": 0, "bits_checked": 256, "gap_release_ns": GAP}
+# wl_start: no word line above 0 before edge 0 (the macro benches' start, DR12; measure/wl_start.py)
+START = {"wl_start_pct": 0.0, "wwl_start_pct": 0.0, "rwl_start_pct": 0.0}
+CLEAN = {"wrong_cycles": 0, "wl_wrong_cycles": 0, "bit_errors": 0, "bits_checked": 256, "gap_release_ns": GAP,
+         **START}
 
 
 def saved_names():
@@ -172,8 +175,18 @@ def test_clean_with_bounce():
     ("power-up", dict(extra_pulses=[("v(xdut.rwl7)", 1.0, 2.0)]), 1, GAP),
 ])
 def test_wrong_word_line(case, kwargs, cycles, gap):
+    # the power-up case's RWL7 reaches the full swing before edge 0: 100 % (DR12's figure)
+    start = dict(wl_start_pct=100.0, rwl_start_pct=100.0) if case == "power-up" else {}
     check(decode.analyse(build(**kwargs)), dict(CLEAN, wrong_cycles=cycles, wl_wrong_cycles=cycles,
-                                                gap_release_ns=gap))
+                                                gap_release_ns=gap, **start))
+
+
+def test_word_line_glitch_before_edge_0():
+    # WWL0 to 40 % of the swing for about 0.3 ns before edge 0 (DR12's failing case, scaled down): below 50 % it
+    # is no open word line, so no cycle is wrong, but the start figures show it; a later, higher RWL pulse
+    # (after edge 0, in the RE-low cycle 0) does not count in them.
+    w = build(extra_pulses=[("v(xdut.wwl0)", 0.3, 0.5, 0.4), ("v(xdut.rwl1)", edge(0) + 0.7, edge(0) + 1.0, 0.3)])
+    check(decode.analyse(w), dict(CLEAN, wl_start_pct=40.0, wwl_start_pct=40.0))
 
 
 def test_word_line_below_half_is_not_open():

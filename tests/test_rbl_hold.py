@@ -60,6 +60,9 @@ def sample(case):
             else:
                 value = np.full(grid.size, float(rule))
             table[f"v(xdut.xcore.xc{r}_{c}_q)"] = value
+    for node in ("wwl", "rwl"):   # word lines at 0 V unless a case gives them (the start figures, DR12)
+        for r in range(ROWS):
+            table.setdefault(f"v(xdut.{node}{r})", np.zeros(grid.size))
     return table
 
 
@@ -115,6 +118,18 @@ def test_post_prints_figures_from_raw(tmp_path):
     got = figures(r.stdout)
     for key, value in case["expect"].items():
         assert got[key] == pytest.approx(value, abs=1e-3), key
+    assert got["wl_start_pct"] == 0 and got["wwl_start_pct"] == 0 and got["rwl_start_pct"] == 0
+
+
+def test_post_prints_the_start_glitch(tmp_path):
+    # WWL7 to 0.495 V (25 % of 1.98 V) at 2 ns, before the first CLK rise at 5 ns: the start figures show it
+    case = load("known.json")
+    case["waves"]["v(xdut.wwl7)"] = [[0, 0], [1, 0], [2, 0.495], [3, 0]]
+    write_raw(tmp_path / "rbl_hold.raw", sample(case))
+    r = run_post(tmp_path)
+    assert r.returncode == 0, r.stderr
+    got = figures(r.stdout)
+    assert got["wl_start_pct"] == pytest.approx(25.0, abs=1e-3) and got["rwl_start_pct"] == 0
 
 
 @pytest.mark.parametrize("name", BAD)

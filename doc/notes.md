@@ -343,6 +343,61 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   (tests/cases/rbl_hold/start_glitch.json); the same raw file then gives margin_mv 807.7 and margin_min_mv
   807.2 mV (rows: at least 150).
 
+### The macro benches' start (DR12)
+
+- **Three macro benches powered up in the deck.** `rbl_hold`, `standby` and `power` started with `uic`: the
+  cells' Q and QB from `.ic`, every other node at 0 V and the supply at full value at t = 0. In a short
+  macro deck of the error model (branch issue7-wip, sf -40 C) that start opened WWL0 to 1.37 V 0.34 ns into
+  the run and flipped row 0 (the design review, DR12). No chip steps its supply in zero time, and `standby`
+  and `power` check no cell before their figures. Fix: the three start as `decode` does, from ngspice's
+  operating point with the cells and the write-enable flop held by `.ic` (no `uic`). A supply ramp was
+  not tried: with `uic` the cells' `.ic` would stand at full value across a supply still at 0 V. Each of the four
+  benches now prints `wl_start_pct`: the highest WWL or RWL before the first CLK rise, in % of the
+  supply (`measure/wl_start.py`, one function for all four; tests/cases/wl_start). Rows start_decode,
+  start_rbl_hold, start_standby and start_power hold it to 10 % at most, at the corners each bench
+  already runs. Each run logs its operating point's Newton iterations and time (`rusage` after `run`).
+- **The planted fault DR2's operating point needed gmin stepping (DR14).** `signoff sim
+  signoff/theta_port.toml decode --corner tt` on a copy of the project with
+  tests/faults/dr2_release_with_wen.patch applied (2026-12-26 13:15 to 13:23 UTC, 444 s wall, six other
+  simulations on the machine) logged "Starting dynamic gmin stepping" and then its completion; it gave
+  gap_release_ns -0.312. Cause: Newton iterations. The operating point alone (the same deck cut to one 0.2 ns
+  step, `itl1=400`, `rusage`; ngspice by hand in a copy of that run folder, 13:17 to 13:27 UTC) took
+  61 iterations (29.8 s) on the clean design and 117 (50.7 s) with the fault. ngspice's limit for a direct
+  Newton solve is 100 (`itl1`), so the faulted run fell back on dynamic gmin stepping: about 7 minutes on
+  CI's host. Every node but the held ones starts at 0 V, and Newton works through the logic's delay chains
+  from there. With the fault, WEN also enables the 16 write drivers. The likely reason for the extra
+  iterations is that WEN's and3b stands high in Newton's early iterates (as it does for a picosecond of a
+  uic power-up, above), which enables the drivers against the held cells; this was not traced iteration by
+  iteration. Holding WEN and WEND at 0 V by `.ic` is not robust: it gave 71 iterations on the fault, but the
+  clean design then failed 400 and fell back on gmin stepping (209 s). Not kept. Fix: the start files of
+  the four benches (`scripts/gen_ic.py`) give Newton a first guess of the logic's phase nets at their idle
+  levels with CLK low (`.nodeset`, held for the first iterations only, so the operating point is the
+  circuit's own). The guessed levels are those of the clean operating point found without them, each
+  within 12 nV of its rail (the same by-hand deck, 13:46 UTC). With the guess, 37 iterations on both
+  (18.7 s with the fault, 14.5 s clean; the same by-hand decks).
+  The patches are unchanged: each applies to the new files (`patch --dry-run`). The fault still releases the
+  drivers with WEN and is still caught.
+- **Runs with the new start** (`signoff sim signoff/theta_port.toml BENCH --corner C`, 2026-12-26, each with
+  up to six other simulations on the 8-core machine; wall time of the whole command; the operating point's
+  iterations and seconds from the run log; figures against the README's Results):
+  `decode` tt 13:27 to 13:33 UTC: 371 s, operating point 37 iterations in 23.9 s, no gmin or source
+  stepping; wrong_cycles 0, bit_errors 0 of 256, gap_release_ns 0.702 (0.702), wl_start_pct 0.0082.
+  `decode` tt with the DR2 patch, 13:27 to 13:33: 340 s, 37 iterations in 14.8 s; gap_release_ns -0.311:
+  caught (row: at least 0.1). `decode` tt with the DR5 patch: DR5_RESULT.
+  `rbl_hold` ff 13:41 to 13:44: 157 s, 48 iterations in 20.0 s; margin_mv 807.30 (807.32), margin_min_mv
+  806.85, wl_start_pct 0.0012. Before the `.nodeset` was added (cells held only, 13:23 to 13:26): 179 s,
+  73 iterations in 31.5 s, margin_mv 807.35.
+  `standby` ff 13:35 to 13:37: 126 s, 48 iterations in 19.7 s; idd_ua 0.1144 (0.1565), wl_start_pct 0.0024.
+  `power` tt 13:35 to 13:40: 301 s, 38 iterations in 15.1 s; avg_mw 0.9376 (0.94017), wl_start_pct 0.0093.
+- **`standby` read 27 % lower.** The old figure held the uic power-up's charge. The same ff deck was run
+  from 95 to 100 ns with every node saved, once with the old start (`uic`) and once with the new one
+  (ngspice by hand in a copy of the run folder, 13:41 to 13:43 UTC). From uic, the series nodes of the
+  word-line NORs' pull-up stacks in rows 5 to 11 stood at 2.08 V at 100 ns: 0.1 V above the 1.98 V supply,
+  still falling about 0.3 mV a nanosecond. The new start had them at their leakage level, 1.92 V, and
+  other stack nodes of the predecoders differed by up to 0.21 V. Current from 95 to 100 ns: 0.134 uA from
+  uic, 0.109 uA from the operating point. The new figure is the idle macro's. Both meet the rows (at most
+  15 uA, stretch 5 uA).
+
 ## Run times (DR7)
 
 - ngspice's subcircuit expansion of this macro (about 3,500 kit devices) takes about 11 s under
