@@ -351,8 +351,8 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   the run and flipped row 0 (the design review, DR12). No chip steps its supply in zero time, and `standby`
   and `power` check no cell before their figures. Fix: the three start as `decode` does, from ngspice's
   operating point with the cells and the write-enable flop held by `.ic` (no `uic`). A supply ramp was
-  not tried: with `uic` the cells' `.ic` would stand at full value across a supply still at 0 V. Each of the four
-  benches now prints `wl_start_pct`: the highest WWL or RWL before the first CLK rise, in % of the
+  not tried: with `uic` the cells' `.ic` would stand at full value across a supply still at 0 V. Each of
+  the four benches now prints `wl_start_pct`: the highest WWL or RWL before the first CLK rise, in % of the
   supply (`measure/wl_start.py`, one function for all four; tests/cases/wl_start). Rows start_decode,
   start_rbl_hold, start_standby and start_power hold it to 10 % at most, at the corners each bench
   already runs. Each run logs its operating point's Newton iterations and time (`rusage` after `run`).
@@ -383,7 +383,8 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   `decode` tt 13:27 to 13:33 UTC: 371 s, operating point 37 iterations in 23.9 s, no gmin or source
   stepping; wrong_cycles 0, bit_errors 0 of 256, gap_release_ns 0.702 (0.702), wl_start_pct 0.0082.
   `decode` tt with the DR2 patch, 13:27 to 13:33: 340 s, 37 iterations in 14.8 s; gap_release_ns -0.311:
-  caught (row: at least 0.1). `decode` tt with the DR5 patch: DR5_RESULT.
+  caught (row: at least 0.1). `decode` tt with the DR5 patch, 13:44 to 13:49: 340 s,
+  37 iterations in 13.8 s; wrong_cycles 2: caught (row: at most 0).
   `rbl_hold` ff 13:41 to 13:44: 157 s, 48 iterations in 20.0 s; margin_mv 807.30 (807.32), margin_min_mv
   806.85, wl_start_pct 0.0012. Before the `.nodeset` was added (cells held only, 13:23 to 13:26): 179 s,
   73 iterations in 31.5 s, margin_mv 807.35.
@@ -392,11 +393,11 @@ the run that made them (command, corner, date). Where the plan was changed, the 
 - **`standby` read 27 % lower.** The old figure held the uic power-up's charge. The same ff deck was run
   from 95 to 100 ns with every node saved, once with the old start (`uic`) and once with the new one
   (ngspice by hand in a copy of the run folder, 13:41 to 13:43 UTC). From uic, the series nodes of the
-  word-line NORs' pull-up stacks in rows 5 to 11 stood at 2.08 V at 100 ns: 0.1 V above the 1.98 V supply,
-  still falling about 0.3 mV a nanosecond. The new start had them at their leakage level, 1.92 V, and
-  other stack nodes of the predecoders differed by up to 0.21 V. Current from 95 to 100 ns: 0.134 uA from
-  uic, 0.109 uA from the operating point. The new figure is the idle macro's. Both meet the rows (at most
-  15 uA, stretch 5 uA).
+  word-line NORs' pull-up stacks (NS) in rows 5 to 7 and 9 to 11 of both decoders stood at 2.08 V at
+  100 ns: 0.1 V above the 1.98 V supply, still falling about 0.3 mV a nanosecond. The new start had them at
+  their leakage level, 1.92 V, and other stack nodes of the predecoders differed by up to 0.21 V. Current
+  from 95 to 100 ns: 0.134 uA from uic, 0.109 uA from the operating point. The new figure is the idle
+  macro's. Both meet the rows (at most 15 uA, stretch 5 uA).
 
 ## Run times (DR7)
 
