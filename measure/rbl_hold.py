@@ -37,8 +37,9 @@ READ_ROW = 0
 EDGES = 4                      # CLK rises in the bench
 HELD = {"a": 1, "b": 3}        # the held-high reads among them
 REPLICAS = 3
-SETTLE = 10e-9                 # s: the servos are read from here on (uic start; at ff they settle later since the sense
-                               # output drives the 4 um clear PMOS of the RD stage: not held at 6 ns, 2026-12-25)
+SETTLE = 10e-9                 # s: the servos are read from here on (from the old uic start they settled late at ff,
+                               # the sense output driving the 4 um clear PMOS of the RD stage: not held at 6 ns,
+                               # 2026-12-25; the bench now starts from the operating point, servos settled, DR12)
 SERVO_SPREAD = 0.001           # V: a settled servo's RBL moves less than this
 SERVO_OFFSET = 0.020           # V: and holds its sense output this close to mid-rail
 RAMP_SLACK = 0.002             # V: the servo's trip may lie this far outside the ramp's two crossings
@@ -109,9 +110,9 @@ def analyse(w):
     trip = np.interp(offset, offsets, trips)
     lowest = np.min([w[f"v(xdut.xcore.rbl{c})"] for c in range(COLUMNS)], axis=0) - trip
 
-    # CLK rises counted once CLK has first settled low: from the uic start (every node at 0 V) the bench's clock
-    # buffer and the gates on the CLK pin pull CLK near mid-rail for a picosecond or so, which is no clock edge
-    # (ff 1.98 V, 2026-12-26: from 0.97 V at 0.2 ps through 0.99 V, low by 0.5 ns).
+    # CLK rises counted once CLK has first settled low: from a uic start (every node at 0 V, the bench's start
+    # before DR12) the bench's clock buffer and the gates on the CLK pin pull CLK near mid-rail for a picosecond or
+    # so, which is no clock edge (ff 1.98 V, 2026-12-26: from 0.97 V at 0.2 ps through 0.99 V, low by 0.5 ns).
     low = np.nonzero(clk < 0.1 * vdd)[0]
     if low.size == 0:
         raise BenchError("CLK is never below 10 % of the supply")
