@@ -7,6 +7,8 @@ Reads rbl_hold.raw (one transient) from $SIGNOFF_DIR and prints:
                                     returning over 1 ns after CLK fall (a) and for the return edge ending at it (b)
   margin_mv                         the worse of the two (the specification's row)
   margin_min_mv                     the lowest RBL above the trip over both evaluation windows (the project's row)
+  wl_start_pct (and wwl_, rwl_)     the highest word line before the first CLK rise, in % of the supply
+                                    (measure/wl_start.py; the macro benches' start, DR12)
 
 The bench (benches/rbl_hold.sp) has four CLK rises; the held-high reads are the second (a) and the fourth (b).
 An evaluation window runs from the CLK rise to its end: CLK fall, or RLE below 10 % of the rails if later (the
@@ -27,6 +29,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import post  # noqa: E402
+import wl_start  # noqa: E402
 from waves import crossings, rail_level  # noqa: E402
 
 ROWS = COLUMNS = 16
@@ -34,8 +37,9 @@ READ_ROW = 0
 EDGES = 4                      # CLK rises in the bench
 HELD = {"a": 1, "b": 3}        # the held-high reads among them
 REPLICAS = 3
-SETTLE = 10e-9                 # s: the servos are read from here on (uic start; at ff they settle later since the sense
-                               # output drives the 4 um clear PMOS of the RD stage: not held at 6 ns, 2026-12-25)
+SETTLE = 10e-9                 # s: the servos are read from here on (from the old uic start they settled late at ff,
+                               # the sense output driving the 4 um clear PMOS of the RD stage: not held at 6 ns,
+                               # 2026-12-25; the bench now starts from the operating point, servos settled, DR12)
 SERVO_SPREAD = 0.001           # V: a settled servo's RBL moves less than this
 SERVO_OFFSET = 0.020           # V: and holds its sense output this close to mid-rail
 RAMP_SLACK = 0.002             # V: the servo's trip may lie this far outside the ramp's two crossings
@@ -106,9 +110,9 @@ def analyse(w):
     trip = np.interp(offset, offsets, trips)
     lowest = np.min([w[f"v(xdut.xcore.rbl{c})"] for c in range(COLUMNS)], axis=0) - trip
 
-    # CLK rises counted once CLK has first settled low: from the uic start (every node at 0 V) the bench's clock
-    # buffer and the gates on the CLK pin pull CLK near mid-rail for a picosecond or so, which is no clock edge
-    # (ff 1.98 V, 2026-12-26: from 0.97 V at 0.2 ps through 0.99 V, low by 0.5 ns).
+    # CLK rises counted once CLK has first settled low: from a uic start (every node at 0 V, the bench's start
+    # before DR12) the bench's clock buffer and the gates on the CLK pin pull CLK near mid-rail for a picosecond or
+    # so, which is no clock edge (ff 1.98 V, 2026-12-26: from 0.97 V at 0.2 ps through 0.99 V, low by 0.5 ns).
     low = np.nonzero(clk < 0.1 * vdd)[0]
     if low.size == 0:
         raise BenchError("CLK is never below 10 % of the supply")
@@ -138,8 +142,13 @@ def analyse(w):
     return figures
 
 
+def figures(w):
+    """analyse's figures and the start's (DR12)."""
+    return {**analyse(w), **wl_start.from_waves(w, "rbl_hold.raw")}
+
+
 def main(argv):
-    return post.main(argv, "rbl_hold.raw", analyse, (KeyError, ValueError))
+    return post.main(argv, "rbl_hold.raw", figures, (KeyError, ValueError, post.Missing))
 
 
 if __name__ == "__main__":
