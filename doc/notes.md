@@ -125,7 +125,7 @@ the run that made them (command, corner, date). Where the plan was changed, the 
 - **First fix tried, rejected: the whole latch opened late.** RLEQ = RLE AND (a replica column's sense
   output through two inverters), a NAND and a driver into the 16 latch enables, the latch unchanged.
   Single-column deck (one read column, the replica column and 13 more latch loads, ss -40 C, 1.62 V,
-  bounced, ngspice 45 run by hand in /work/runs/B, 2026-12-25): no dip, but RD of a 1 reached 50 %
+  bounced, ngspice 45 run by hand, 2026-12-25): no dip, but RD of a 1 reached 50 %
   2.23 ns after RWL at 90 % and RD of a 0 3.26 ns, against 1.08 ns for the first cut's 1: the replica path
   took 0.9 ns after SO, and the first cut's 0 path (RLE's inverter, 0.42 um, into a 1.26 um clocked PMOS
   driving the 6 um driver gate) had been hidden by an early RLE. About 5.3 ns of access at ss: over the
@@ -169,33 +169,33 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   and a read stack with both thresholds raised 200 mV (5 sigma) dipped RD 5.7 % at ss. One ff sample (seed 14)
   then came out with every cell at Q = 0, its operating point failed (the tool notes, ngspice): the decks start
   from `.ic` with `uic` since.
-- **Results.** `signoff sim signoff/theta_port.toml pattern --corner ss --at temp=-40 --at tck_ns=10 --out
-  /work/runs/B/ss2` (2026-12-25 18:48 UTC): bit_errors 0 of 560, cells flipped both ways 256, access
+- **Results.** `signoff sim signoff/theta_port.toml pattern --corner ss --at temp=-40 --at tck_ns=10`
+  (2026-12-25 18:48 UTC): bit_errors 0 of 560, cells flipped both ways 256, access
   3.71 ns (a 0, cleared by RLEQB; a 1 3.26 ns, against 3.16 ns in the first cut; steps of the 1: CLK to REN
   0.92, REN to RWL 1.20, RWL to SO 0.73, SO to RD 0.40 ns), rd_dip_pct 0.92 (row: at most 10), gaps
   pre_rwl 1.68, rle_pre 0.55, rwl_wwl 1.14, wwl_release 1.14, wwl_waddr 1.85, rlatch 0.64 ns. The same
-  command with `--corner ff` (`--out /work/runs/B/ff`, 18:47 UTC): bit_errors 0, access 1.04 ns, rd_dip_pct
+  command with `--corner ff` (18:47 UTC): bit_errors 0, access 1.04 ns, rd_dip_pct
   0.39, gaps pre_rwl 0.40, rle_pre 0.18 (0.38 ns in the first cut: RLEQB closes after RLE), rwl_wwl 0.50,
-  wwl_release 0.39, wwl_waddr 3.45, rlatch 0.26 ns. At ff 85 C (`--corner ff --at temp=85 --at tck_ns=10
-  --out /work/runs/B/ff85`, 19:13 UTC): bit_errors 0, rd_dip_pct 0.40, gap_rle_pre 0.21 ns, every other gap
-  0.28 ns or more. At tt -40 C with the 5 ns cycle (`--corner tt --at temp=-40 --at tck_ns=5 --out
-  /work/runs/B/tt5`, 19:13 UTC): bit_errors 0, access 1.68 ns, rd_dip_pct 0.52, every gap 0.27 ns or more.
-  `signoff sim signoff/theta_port.toml power --corner tt
-  --out /work/runs/B/power_tt` with the bench's new data (row 15 = 0xFFFF read every cycle, every write
+  wwl_release 0.39, wwl_waddr 3.45, rlatch 0.26 ns. At ff 85 C (`--corner ff --at temp=85 --at tck_ns=10`,
+  19:13 UTC): bit_errors 0, rd_dip_pct 0.40, gap_rle_pre 0.21 ns, every other gap
+  0.28 ns or more. At tt -40 C with the 5 ns cycle (`--corner tt --at temp=-40 --at tck_ns=5`,
+  19:13 UTC): bit_errors 0, access 1.68 ns, rd_dip_pct 0.52, every gap 0.27 ns or more.
+  `signoff sim signoff/theta_port.toml power --corner tt`
+  with the bench's new data (row 15 = 0xFFFF read every cycle, every write
   flipping its row, 18:24 UTC): 0.892 mW (row: at most 1.0), first and last 8 cycles 0.892 and 0.895 mW;
   RD stayed at 1.80 V over the 16 cycles measured.
 - The access at ss is now set by the clear of a 0 (3.71 ns, 0.29 ns under the row); the plan's budget
   gave 0.6 ns from the sense to RD, and the clear takes about 0.9 ns from SO (RLEQB 0.2 ns, LB and RD
   0.7 ns at the bounced 1.32 V). A 6.0 um clear path with a 6.0 um NAND took 0.1 ns off the 0 and put
   0.06 ns on the 1 and 0.14 ns on RLEQB's closing at ss (the single-column deck): not taken.
-- **`rbl_hold`'s trip servos settle later.** `signoff sim signoff/theta_port.toml rbl_hold --corner ff
-  --out /work/runs/B/rbl_ff` (2026-12-25 19:06 UTC) stopped in its post script: "replica 1's servo does
+- **`rbl_hold`'s trip servos settle later.** `signoff sim signoff/theta_port.toml rbl_hold --corner ff`
+  (2026-12-25 19:06 UTC) stopped in its post script: "replica 1's servo does
   not hold its sense output at mid-rail". Cause: SO now also drives the 4.0 um clear-path PMOS (1.26 um
   before), so the servos that hold SO at mid-rail settle more slowly: their RBL still moves by 0.37, 1.13
   and 4.60 mV after 6 ns (the script's SETTLE; it allows 1 mV), by 0.01, 0.04 and 0.30 mV after 10 ns.
   Fix (in `measure/rbl_hold.py`): read the servos from 10 ns. With that on a copy of the script, the same
   raw file gives trips of 1023.2 and 993.1 mV (nominal and bounced rails), margin_mv 798.6 and
-  margin_min_mv 789.3 (rows: at least 150). `standby` at ff (same date, `--out /work/runs/B/standby_ff`):
+  margin_min_mv 789.3 (rows: at least 150). `standby` at ff (`signoff sim signoff/theta_port.toml standby --corner ff`, same date):
   0.119 uA against 0.063 uA in the first cut (rows: at most 15 and 5), the clear-path and NAND devices'
   leakage.
 
@@ -294,7 +294,7 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   (`signoff sim` of signoff/theta_port_pex.toml with the core as drawn at 19:38 UTC, `pattern --corner ss --at temp=-40 --at
   tck_ns=10`, 23:50 UTC; CLK to REN 0.43 ns, REN to RWL 1.17 ns, RWL to SO 0.88 ns, SO to RD 0.53 ns).
 - **Power at tt missed 1.0 mW on the extracted core (1.022 mW, more with the wire loads).** Shares at tt
-  with the wire loads (a copy of the macro in /work/runs/B2/shares with one supply a block, schematic core, the power bench's data,
+  with the wire loads (a copy of the macro with one supply a block, run by hand, schematic core, the power bench's data,
   22:50 UTC): logic 0.327 mW, core 0.315, write drivers 0.190, write decoder 0.053, read decoder 0.044.
   Causes: each write discharged one bitline of each column to 0 V and recharged it to VDD (the drivers held
   both lines high between writes), C x VDD^2 a column and write; and the drivers' enable devices put about
@@ -479,7 +479,7 @@ the run that made them (command, corner, date). Where the plan was changed, the 
 
 - **The sf and fs runs are not slower on a core of their own.** The same sf and tt patterns (10 ns,
   -40 C), each alone on a core of its own (`taskset -c 6` and `-c 7 signoff sim signoff/theta_port.toml
-  pattern --corner sf|tt --at temp=-40`, run folders /work/runs/lead/iso, 2026-12-25 22:46 to 23:01 UTC,
+  pattern --corner sf|tt --at temp=-40`, 2026-12-25 22:46 to 23:01 UTC,
   with up to five other ngspice runs on the other cores): sf 858 s, tt 894 s. The pattern's time points are
   spread evenly over the run at every corner (40 ns bins of the CI's raw files: 906 to 1,235 points each,
   no dense stretch). So nothing in the sf and fs corners is slow. The likely cause in CI: while its sf and
@@ -504,7 +504,7 @@ the run that made them (command, corner, date). Where the plan was changed, the 
 - **The reduced netlist against Magic's whole extraction, on one macro run each.** The pattern at ss
   1.62 V -40 C with bounce (`signoff sim` of signoff/theta_port.toml's benches with rf_core from the drawing
   of 23:13 UTC, the same geometry as the committed one, once with Magic's netlist as it is and once with the
-  reduced one as `extracted`; run folders /work/runs/lead/snap2/run_full and run_red, 2026-12-25 23:34 UTC,
+  reduced one as `extracted`, 2026-12-25 23:34 UTC,
   each on a core of its own, with the periphery as it stood then): access 3.5324 and 3.5345 ns, the 1 read
   2.9437 and 2.9412 ns, RWL to SO 0.824 and 0.819 ns, rd_dip_pct 0.989 and 0.991, every window within 6 ps
   of the other (gap_rle_pre 0.683 and 0.686 ns); 0 bits wrong and 256 cells flipped both ways in both. Run
