@@ -569,6 +569,93 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   others. The cores share one 32 MB L3 cache and the memory; each run holds about 3 GB. The final CI
   timing is made with nothing else running on the machine.
 
+### Where the pattern's time goes (DR14)
+
+The aim (the design review, DR14): each `pattern` run 20 % shorter, with no corner, temperature or case lost and
+`trtol=1` kept; a change is taken only if every 10/50/90 % crossing of every saved node on the 60 ns slice moves
+by at most about 10 ps and every figure of a whole run stays within 12 ps and the same bit counts, against the
+committed bench at the same corner. **Not met: nothing found cuts 20 %, and nothing was taken.** The committed
+bench and `make extract` are unchanged; `scripts/pex_reduce.py --merge-fingers` stays as an option.
+
+- **The slice.** The deck of `signoff sim signoff/theta_port.toml pattern --corner tt --at temp=85 --at
+  tck_ns=5` (commit 07eddbc, 2026-12-26 13:16 UTC; the run was stopped once its folder was written), `.tran` cut
+  to 60 ns (12 cycles), `rusage all`, ngspice 45 by hand with the folder's `.spiceinit` beside the deck, each
+  deck on a core of its own (`taskset -c N`). Seconds below are compared only between decks run at the same
+  time, since the committed deck itself took 151, 163, 168 and 175 s at four times of the afternoon.
+- **What a time point costs.** The committed deck (13:17 UTC, with two whole runs and other helpers' runs on the
+  machine): 175 s of analysis (192 s in all: expansion 15.5 s, parsing 5.1 s); 3,332 time points, 2,469 accepted
+  and 863 (26 %) rejected; 13,352 Newton iterations (4.0 a point), 13 ms each; 21,592 equations, 151,150
+  non-zeroes; device load 119 s (68 %), factoring 26 s (15 %), solving 5.6 s, truncation error 5.3 s. The 4,016
+  kit FETs by block: the extracted core 2,398 (60 %), the logic 860 (21 %; its 21 flops 504), the two decoders
+  368 (9 %), the 16 write drivers 224 (6 %), the bench's input buffers 166 (4 %: 26 `buf_2` and the clock's
+  `clkbuf_4`). Each FET brings five internal nodes (the kit's `rbodymod = 1` and its drain and source sheet
+  resistance), so the equations are mostly the devices' own; ngspice holds 2.9 GB a run, 640,180 deck lines
+  after expansion (the kit's FET wrappers copy their model cards for each instance).
+- **Where the points fall.** Accepted points of that slice by time after CLK rise (cycles 3 to 12): 206 a cycle:
+  54 in the first 0.75 ns (steps of 13 to 14 ps: the read, the clock tree, the bounce ramp, the inputs' edges),
+  37 in the next 1 ns, 6 from 1.75 to 2.5 ns (steps of 86 to 190 ps) and 110 from CLK fall to the next rise (the
+  write; at 5 ns WEND's delay chain reaches into the next cycle). The whole ss -40 C run (below): 274 accepted a
+  cycle; the write's chain keeps steps at 20 to 100 ps up to the next CLK rise, so the 1 ns step limit is never
+  reached in a cycle at ss. The slice's deck with the 10 ns cycle, cut to 32 ns and every node saved (13:40
+  UTC): 35 points from 7.5 to 8.25 ns after CLK rise (WEND's chain and the decoders), 18 in the next 1 ns (the
+  write drivers' release) and 2 from 9.25 to 10 ns, the pattern's only quiet stretch at tt. The circuit moves in
+  nearly every step.
+- **Breakpoints (lever b).** Each cycle has eight: CLK's ramp at +0 and +0.1 ns, the inputs' ramp at +0.5 and
+  +0.6 ns, the bounce ramp's end at +1 ns, and the same three at CLK fall and +1 ns after it. After each, the
+  step falls from 6 to 30 ps to 2 to 3.5 ps (ngspice takes a tenth and the first order) and doubles back in 3 to
+  4 points. The inputs already switch together (gen_stim writes every pin's edge at the same time); the bounce
+  and clock share their corners at CLK rise and fall. Tried: the rails and the 26 inputs as B sources with the
+  same waveforms (`pwl(time, ...)`, and the PULSE written with `floor`; equal to the PULSE within 1e-15 V on a
+  small deck) but no breakpoints of their own, the clock's kept: 2,316 accepted (-6 %), 921 rejected (+7 %),
+  13,071 iterations (-2 %); with merged fingers, run beside the same without (13:36 UTC, three decks at once):
+  148.1 s against 144.7 s, 12,987 against 13,384 iterations. No time saved (the steps cut at the corners come
+  back as rejections where a step runs into an edge); WWL7's fall moved 11.1 ps. Dropped.
+- **Fingers (lever a).** 68 transistors of the core's read columns and replica are drawn as 2 to 4 fingers (86
+  devices). Merged into one instance each with `m` and the fingers' junction areas and perimeters averaged (sums
+  kept; `pex_reduce.py --merge-fingers`; netgen matched the merged netlist against the sign-off's extraction,
+  2,396 devices each): 2,312 devices in the core, 21,162 equations, 13,384 iterations (+0.2 %); 144.7 s against
+  151.3 s for the committed deck beside it (13:36 UTC, -4.4 %). Every crossing on the slice within 11.0 ps
+  (WWL7's fall at 42.8 ns, after WEN's fall 9.9 ps). Whole runs (`signoff sim signoff/theta_port.toml pattern
+  --corner ss|ff --at temp=-40 --at tck_ns=10`, a core each, 2026-12-26 13:46 UTC, three at once with a second
+  run of the committed bench at ss beside them): ss 891 s against 918 s (-2.9 %), ff 930 s (the committed
+  bench's ss and ff took 1,050 and 1,058 s at 13:17 UTC, two at once with other helpers' runs on the machine,
+  not beside these). ff: 0 bits wrong, every figure within 1.4 ps (access 1.0251 and 1.0250 ns). ss: 0 bits
+  wrong of 560, 256 cells read both ways and 256 flipped, access 3.5738 and 3.5729 ns, but gap_wwl_waddr 1.6970
+  -> 1.7105 ns (+13.5 ps), step_ren_rwl -10.8 ps and gap_rwl_wwl -10.2 ps: over the 12 ps. Not taken.
+- **Bench buffers (lever a).** Four groups of three WD pins carry the same level in every cycle (WD0, 5, 10;
+  WD1, 6, 11; WD2, 7, 8; WD3, 4, 9); one `buf_2` with `m=3` driving the three pins tied is the same circuit
+  (identical flop D pins whose state follows D and the clock alone) and saves 8 buffers (48 devices). With
+  merged fingers, beside the committed deck (14:03 UTC): 152.1 s against 163.1 s (-6.7 %, of which the fingers
+  about 4 %), 20,890 equations, 13,347 iterations, every crossing within 11.1 ps. About 2 % for a bench whose
+  pins no longer have a driver each; not taken.
+- **Settings (lever c).** Newton tolerances of 100 uV and 10 nA (`vntol=1e-4 abstol=1e-8`, with merged fingers,
+  13:41 UTC): 13,331 iterations against 13,384, 151.8 s: the 4 iterations a point do not fall further. Dropped.
+  Not tried: `reltol` and `chgtol`, which set the truncation error's tolerance as `trtol` does (with `chgtol`'s
+  1e-14 C, not the node charges, setting it for the small nodes): the same as loosening `trtol`.
+- **The reference's own scatter.** The same circuit with the core's device lines in reverse order (14:03 UTC,
+  beside the committed deck) takes other steps (2,489 accepted, 13,470 iterations) and moves WWL7's fall by 11.4
+  ps on the slice: as much as the fingers or the breakpoints did. Within the whole ss -40 C run, WEN falls 8.873
+  to 8.907 ns after CLK rise over 47 cycles (34 ps), and between the committed and the merged-finger runs WEN's
+  fall moves -26 to +22 ps from cycle to cycle (mean -0.4 ps) and WEND's -55 to +45 ps; at ff -40 C 3.5 and 4.8
+  ps. The same null change on a whole run (`signoff sim ... pattern --corner ss --at temp=-40 --at tck_ns=10`
+  with the reduced netlist's device lines reversed, 14:07 UTC, 945 s): WEN's fall moves -26 to +29 ps and WEND's
+  -55 to +52 ps from cycle to cycle against the committed run, and the printed figures by up to 5.2 ps
+  (gap_rwl_wwl; gap_wwl_waddr +4.7 ps). The slow edges of WEND's delay chain at ss -40 C turn the time-step
+  control's own error into tens of ps on those edges; a printed figure, the smallest over the cycles, moves by a
+  draw of that scatter. The fingers' +13.5 ps and the null change's +4.7 ps on gap_wwl_waddr are two such draws:
+  at ss -40 C the 12 ps rule cannot tell an exact change from none. WEND's scatter against the windows judged at
+  0.1 ns is not looked into here.
+- **The model library (a measurement, not a lever).** The same slice with the kit's ngspice library (`.lib
+  .../libs.tech/ngspice/sky130.lib.spice tt`, binned model cards shared by all instances) in place of the
+  combined library that the sign-off supplies, beside the committed deck (14:11 UTC): 130 s against 168 s (-23
+  %), 9.2 against 12.5 ms an iteration, 14,942 equations, 327 MB against 2,965 MB; but 14,054 iterations and
+  WWL's falls moved by up to 147 ps: another model set, which moves the figures. The model set is the
+  sign-off's; not a change to the bench.
+- **So.** The pattern's time is its circuit at `trtol=1`: 4,016 devices and some 20,000 internal nodes, moving
+  in nearly every step, 4 iterations a point, a quarter of the points rejected. The levers of the bench and of
+  the reduced netlist give 2 to 7 % on the slice (the fingers 4 %, the shared buffers 2 %, the breakpoints
+  nothing), and none was taken.
+
 ## Listed test misses
 
 - `tests/test_pattern_def.py::test_each_read_while_another_row_read_the_cycle_before_is_written[18]`
