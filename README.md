@@ -106,16 +106,23 @@ On a fresh machine with the tools below, from the project's root:
     make sim        # the whole macro's pattern at typical (CORNER=tt VDD=1.8 TEMP=27; e.g. CORNER=ss VDD=1.62 TEMP=-40)
     make test       # installs the Python packages of requirements.txt, then runs every test and the sign-off
 
-`make sim` prints the pattern's figures (bit_errors, bits_checked, cells_flipped_both, access_ns, each
-access step, rd_dip_pct, each window's smallest gap) on the schematic (`--schematic`: rf_core from
-`cells/rf_core.spice`, with no wire loads); one run takes 12 to 18 minutes on one core. `make layout` draws
+`make sim` runs what the sign-off runs (the design review, DR13): it builds the core's extraction (`make
+extract`, about 11 s) and simulates the pattern with rf_core from it and the periphery from its schematics with
+their estimated wires, and prints the sign-off's figures (bit_errors, bits_checked, cells_flipped_both,
+access_ns, each access step, rd_dip_pct, each window's smallest gap) and rows; one run takes 12 to 18 minutes
+on one core. `make sim CORNER=ss VDD=1.62 TEMP=-40` gave access_ns = SIMACCESS (SIMRUN); the sign-off's
+`read_access` at ss -40 C in the run named in Results: CIACCESS. `make sim SCHEMATIC=1` runs the pre-layout
+view instead (rf_core from `cells/rf_core.spice`, with no wire loads) and says before and after its figures
+that the core's wires are missing: at ss 1.62 V -40 C it gave access_ns = 2.8077 ns, 0.77 ns faster than
+signed off (`make sim SCHEMATIC=1 CORNER=ss VDD=1.62 TEMP=-40` on commit 0d9fe2e, 2026-12-26 13:41 to 13:57
+UTC). `make layout` draws
 the core from `layout/*.tcl` in batch Magic (`make gds`: build/layout/rf_core.gds, never committed), has
 the sign-off extract it and writes the netlist that the macro's sign-off simulates (`make extract`:
 build/layout/rf_core.pex.spice, Magic's extraction with couplings under 0.1 fF moved to ground at both
 ends, `scripts/pex_reduce.py`), and runs the sign-off's drc, lvs and pex on it (`signoff/rf_core.toml`):
-about 10 seconds (2026-12-26). `make pex-pattern CORNER=ff` runs the pattern as the sign-off does, on
-the extracted core, at the corner's own supply and temperature, and prints its figures, exiting 1 when a
-row misses; 16 minutes on one core (ss -40 C in the CI run named in Results, two runs at once). `make mc BLOCK=cell
+about 10 seconds (2026-12-26). `make pex-pattern CORNER=ff`, the specification's command, runs the same
+as `make sim` (the pattern on the extracted core, at the corner's own supply and temperature), into its own
+folder, and exits 1 when a row misses. `make mc BLOCK=cell
 SEEDS=30` shows the sign-off's mean and sigma of the cell's hold SNM and write trip under mismatch, and
 mean less 4 sigma worked from them, by default where the specification's rows hold them (every corner, -40
 and 85 C, 1.62 V; CORNER, VDD and TEMP on the command line narrow it; about 4 minutes); it judges nothing

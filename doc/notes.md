@@ -575,7 +575,8 @@ The aim (the design review, DR14): each `pattern` run 20 % shorter, with no corn
 `trtol=1` kept; a change is taken only if every 10/50/90 % crossing of every saved node on the 60 ns slice moves
 by at most about 10 ps and every figure of a whole run stays within 12 ps and the same bit counts, against the
 committed bench at the same corner. **Not met: nothing found cuts 20 %, and nothing was taken.** The committed
-bench and `make extract` are unchanged; `scripts/pex_reduce.py --merge-fingers` stays as an option.
+bench and `make extract` are unchanged; the finger merge was tried on a copy of `scripts/pex_reduce.py` and not
+kept.
 
 - **The slice.** The deck of `signoff sim signoff/theta_port.toml pattern --corner tt --at temp=85 --at
   tck_ns=5` (commit 07eddbc, 2026-12-26 13:16 UTC; the run was stopped once its folder was written), `.tran` cut
@@ -612,7 +613,7 @@ bench and `make extract` are unchanged; `scripts/pex_reduce.py --merge-fingers` 
   back as rejections where a step runs into an edge); WWL7's fall moved 11.1 ps. Dropped.
 - **Fingers (lever a).** 68 transistors of the core's read columns and replica are drawn as 2 to 4 fingers (86
   devices). Merged into one instance each with `m` and the fingers' junction areas and perimeters averaged (sums
-  kept; `pex_reduce.py --merge-fingers`; netgen matched the merged netlist against the sign-off's extraction,
+  kept; a copy of `pex_reduce.py` that merges them; netgen matched the merged netlist against the sign-off's extraction,
   2,396 devices each): 2,312 devices in the core, 21,162 equations, 13,384 iterations (+0.2 %); 144.7 s against
   151.3 s for the committed deck beside it (13:36 UTC, -4.4 %). Every crossing on the slice within 11.0 ps
   (WWL7's fall at 42.8 ns, after WEN's fall 9.9 ps). Whole runs (`signoff sim signoff/theta_port.toml pattern
