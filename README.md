@@ -43,17 +43,22 @@ status words are the sign-off's own: it says "on the schematic" because the peri
 drivers) is not drawn and runs from its schematics, while rf_core runs from its extraction; `cell_hold`
 and `cell_write` judge the cell's schematic, as the specification asks. The column "First cut" gives the figure of the sign-off run of commit b599ae2 (CI of
 2026-12-25 20:01 UTC), which judged the schematic with estimated core loads and no periphery loads. The
-run's verdict: SIGNOFF OPEN, exit 0 (not signed off): spec 23 of 24 rows passed, the one open row
+run's verdict: SIGNOFF OPEN, exit 0 (not signed off): spec 27 of 28 rows passed, the one open row
 (`model_access`: the model is not built yet) stands in `signoff/pending`; both planted faults caught (DR2:
-decode_release -0.312 ns; DR5: decode_errors 2 cycles); goals met.
+decode_release -0.311 ns; DR5: decode_errors 2 cycles), each faulted run's operating point converging
+directly (37 Newton iterations, as the clean run's); goals met.
 
 Run: `bash .ci/run` (which runs `make test`: pytest, the rebuilt views, the layout and its extraction,
 `signoff run -j 2 signoff/rf_core.toml` and `signoff run -j 2 signoff/theta_port.toml` with its two planted
-faults) on a clean clone of commit 977d8be with an empty HOME, held to 2 cores (`taskset -c 0,1`), nothing
-else running on the machine, 2026-12-26 05:26 to 07:18 UTC: 6,536 s, 109 minutes in all (pytest, the build
-and the rf_core sign-off 5.7 minutes, spec 97, faults 6.3), under the 110 minutes that CI on a 2-core machine allows, by
-one minute. Temperatures are the corner's own unless the row names -40 and 85 C. `signoff/rf_core.toml` in
-the same run: SIGNOFF PASS (drc, lvs, pex; `core_rwl_rd`).
+faults) on a clean clone of commit bbfb829 with an empty HOME, held to 2 cores (`taskset -c 0,1`), nothing
+else running on the machine, 2026-12-26 14:26 to 16:17 UTC: 6,673 s, 111 minutes in all (pytest, the build
+and the rf_core sign-off 5.2 minutes, spec 100.5, faults 5.6). That is over the 95 minutes the project
+allows itself on 2 cores, so that a host a fifth slower still fits CI's 120; it stands in `signoff/pending`
+(`run_time`, with where the time goes and the levers tried). Temperatures are the corner's own unless the
+row names -40 and 85 C. `signoff/rf_core.toml` in the same run: SIGNOFF PASS (drc, lvs, pex; `core_rwl_rd`
+0.654 ns at ss). The commit after that run starts the `pattern` bench from the operating point too (the
+design review, DR12; row `start_pattern`, not in this table): its runs are named in doc/notes.md, The macro
+benches' start.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | First cut (worst, where) |
 |---|---|---|---|---|---|---|---|---|
@@ -64,12 +69,12 @@ the same run: SIGNOFF PASS (drc, lvs, pex; `core_rwl_rd`).
 | Hold SNM sigma of 30 samples; no mean exceeds vdd/2 = 810 mV, so a larger sigma already fails the 4-sigma goal | at most 152 | 12.76 | mV | sf temp=85 vdd=1.62, sigma of 30 samples | 10.684 | 12.76 | met on the schematic | 12.76 (sf temp=85 vdd=1.62, sigma of 30 samples) |
 | Write trip of the 8T cell, mean of 30 mismatch samples, at 1.62 V | at least 200 | 511.44 | mV | fs temp=-40 vdd=1.62, mean of 30 samples | 511.44 | 722.02 | met on the schematic | 511.44 (fs temp=-40 vdd=1.62, mean of 30 samples) |
 | Write trip sigma of 30 samples; no trip exceeds vdd = 1620 mV, so a larger sigma already fails the 4-sigma goal | at most 355 | 31.634 | mV | fs temp=85 vdd=1.62, sigma of 30 samples | 30.101 | 31.634 | met on the schematic | 31.634 (fs temp=85 vdd=1.62, sigma of 30 samples) |
-| Held-high RBL above the sense trip point at the end of evaluation, 15 leaking read stacks, bounce | at least 150 | 807.32 | mV | ff | 807.32 | 807.32 | met on the schematic | 798.61 (ff) |
-| Supply current with the clock stopped and the bitlines precharged, logic included | at most 15 | 0.1565 | uA | ff | 0.1565 | 0.1565 | met on the schematic | 0.11851 (ff) |
-| Average power at 100 MHz, a read and a write every cycle, logic included | at most 1 | 0.94017 | mW | tt | 0.94017 | 0.94017 | met on the schematic | 0.89222 (tt) |
+| Held-high RBL above the sense trip point at the end of evaluation, 15 leaking read stacks, bounce | at least 150 | 807.3 | mV | ff | 807.3 | 807.3 | met on the schematic | 798.61 (ff) |
+| Supply current with the clock stopped and the bitlines precharged, logic included | at most 15 | 0.1144 | uA | ff | 0.1144 | 0.1144 | met on the schematic | 0.11851 (ff) |
+| Average power at 100 MHz, a read and a write every cycle, logic included | at most 1 | 0.93758 | mW | tt | 0.93758 | 0.93758 | met on the schematic | 0.89222 (tt) |
 | Model's read access time against the extracted macro at the same corner | at most 10 |  | % |  |  |  | not measured | not measured |
 | The pattern at 200 MHz (5 ns cycle) | at most 0 | 0 | bits | tt tck_ns=5 | 0 | 0 | met on the schematic (stretch) | 0 (tt tck_ns=5) |
-| Standby current, stretch target | at most 5 | 0.1565 | uA | ff | 0.1565 | 0.1565 | met on the schematic (stretch) | 0.11851 (ff) |
+| Standby current, stretch target | at most 5 | 0.1144 | uA | ff | 0.1144 | 0.1144 | met on the schematic (stretch) | 0.11851 (ff) |
 | Bits read back wrong over the whole pattern at the typical corner, with bounce | at most 0 | 0 | bits | tt temp=-40 | 0 | 0 | met on the schematic | 0 (tt temp=-40) |
 | Cells read back both as 0 and as 1 by the pattern (second review, case 2) | at least 256 | 256 | cells | tt temp=-40 | 256 | 256 | met on the schematic | 256 (tt temp=-40) |
 | Cells seen to flip both ways: written with the other value, then read back as it, to 1 and to 0 (DR11) | at least 256 | 256 | cells | tt temp=-40 | 256 | 256 | met on the schematic | 256 (tt temp=-40) |
@@ -81,8 +86,12 @@ the same run: SIGNOFF PASS (drc, lvs, pex; `core_rwl_rd`).
 | WWL below 10 % before a new write address, word or enable leaves the write flops | at least 0.1 | 1.697 | ns | ss temp=-40 | 1.697 | 3.3796 | met on the schematic | 1.8488 (ss temp=-40) |
 | RWL below 10 % and the RD latches closed (RLE, RLEQB) before the read latches pass a new RA or RE (second review, case 1) | at least 0.1 | 0.32478 | ns | ff temp=-40 | 0.32478 | 0.82204 | met on the schematic | 0.25916 (ff temp=-40) |
 | Cycles with a word line other than the addressed one open, or a word read back wrong (DR5) | at most 0 | 0 | cycles | tt | 0 | 0 | met on the schematic | 0 (tt) |
-| WWL below 10 % before the bitline driven low leaves 10 %, at the bitlines themselves (DR2) | at least 0.1 | 0.70229 | ns | tt | 0.70229 | 0.70229 | met on the schematic | 0.78639 (tt) |
-| Held-high RBL above the sense trip over the whole evaluation window, both bounce timings (DR9) | at least 150 | 806.88 | mV | ff | 806.88 | 806.88 | met on the schematic | 789.27 (ff) |
+| WWL below 10 % before the bitline driven low leaves 10 %, at the bitlines themselves (DR2) | at least 0.1 | 0.70182 | ns | tt | 0.70182 | 0.70182 | met on the schematic | 0.78639 (tt) |
+| Held-high RBL above the sense trip over the whole evaluation window, both bounce timings (DR9) | at least 150 | 806.85 | mV | ff | 806.85 | 806.85 | met on the schematic | 789.27 (ff) |
+| Highest WWL or RWL before the first CLK rise in the decode bench, in % of the supply (DR12) | at most 10 | 0.0082457 | % | tt | 0.0082457 | 0.0082457 | met on the schematic | no row then |
+| Highest WWL or RWL before the first CLK rise in the rbl_hold bench, in % of the supply (DR12) | at most 10 | 0.0011774 | % | ff | 0.0011774 | 0.0011774 | met on the schematic | no row then |
+| Highest WWL or RWL before the first CLK rise in the standby bench, in % of the supply (DR12) | at most 10 | 0.0024264 | % | ff | 0.0024264 | 0.0024264 | met on the schematic | no row then |
+| Highest WWL or RWL before the first CLK rise in the power bench, in % of the supply (DR12) | at most 10 | 0.0093098 | % | tt | 0.0093098 | 0.0093098 | met on the schematic | no row then |
 
 ## The drawn core
 
@@ -110,8 +119,9 @@ On a fresh machine with the tools below, from the project's root:
 extract`, about 11 s) and simulates the pattern with rf_core from it and the periphery from its schematics with
 their estimated wires, and prints the sign-off's figures (bit_errors, bits_checked, cells_flipped_both,
 access_ns, each access step, rd_dip_pct, each window's smallest gap) and rows; one run takes 12 to 18 minutes
-on one core. `make sim CORNER=ss VDD=1.62 TEMP=-40` gave access_ns = SIMACCESS (SIMRUN); the sign-off's
-`read_access` at ss -40 C in the run named in Results: CIACCESS. `make sim SCHEMATIC=1` runs the pre-layout
+on one core. `make sim CORNER=ss VDD=1.62 TEMP=-40` gave access_ns = 3.5738 ns (on the tree of commit bbfb829,
+2026-12-26 16:30 to 16:47 UTC, 1,007 s on one core), the same as the sign-off's `read_access` at ss -40 C
+in the run named in Results (3.5738 ns), with every other figure of that run equal too. `make sim SCHEMATIC=1` runs the pre-layout
 view instead (rf_core from `cells/rf_core.spice`, with no wire loads) and says before and after its figures
 that the core's wires are missing: at ss 1.62 V -40 C it gave access_ns = 2.8077 ns, 0.77 ns faster than
 signed off (`make sim SCHEMATIC=1 CORNER=ss VDD=1.62 TEMP=-40` on commit 0d9fe2e, 2026-12-26 13:41 to 13:57

@@ -371,6 +371,22 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   supply (`measure/wl_start.py`, one function for all four; tests/cases/wl_start). Rows start_decode,
   start_rbl_hold, start_standby and start_power hold it to 10 % at most, at the corners each bench
   already runs. Each run logs its operating point's Newton iterations and time (`rusage` after `run`).
+- **The pattern keeps uic (open).** The pattern checks each row's start at edge 0, so a row flipped at
+  power-up cannot pass it, but DR12 asks that no macro bench start with a step of the full supply, and from
+  uic its word lines do rise before edge 0 (WWL15 to 0.31 V at tt with the 5 ns cycle, 17 % of the supply:
+  The defined start, above). Three attempts at the start the other four benches now have, each on a branch
+  that did not land (2026-12-26): (1) `benches/pattern_ic.inc` with the idle logic's `.nodeset`, no uic,
+  `signoff sim signoff/theta_port.toml pattern --corner C --at temp=T` at five conditions (16:21 UTC): the
+  operating point converged directly at ss -40 C only; ff -40 C, fs 85 C, sf -40 C and tt -40 C with the
+  5 ns cycle fell back on dynamic gmin stepping. (2) The same decks cut to the operating point and one
+  step, with `itl1=300`, ngspice by hand (16:24 UTC): gmin stepping at all four (fs 85 C: 456 iterations,
+  173 s of analysis). (3) Also a `.nodeset` of the 20 write flops' slave latches, which the start leaves
+  free (16:27 UTC): direct at fs 85 C (84 iterations, 56 s), gmin stepping at ff, sf and tt -40 C. The
+  other four benches run at tt 27 C and ff 85 C only; Newton's trouble is at -40 C, which only the pattern
+  visits. Not taken: 11 runs with minutes of gmin stepping each would add to a CI already over its time
+  (DR14). `signoff/pending`, `pattern_start`. The ss run of attempt (1), whose operating point had converged,
+  and a `make sim` run beside it were stopped by the kernel for lack of memory (too many ngspice runs at once
+  on 24 GB, 16:28 UTC); no figure of theirs is kept.
 - **The planted fault DR2's operating point needed gmin stepping (DR14).** `signoff sim
   signoff/theta_port.toml decode --corner tt` on a copy of the project with
   tests/faults/dr2_release_with_wen.patch applied (2026-12-26 13:15 to 13:23 UTC, 444 s wall, six other
@@ -413,6 +429,29 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   their leakage level, 1.92 V, and other stack nodes of the predecoders differed by up to 0.21 V. Current
   from 95 to 100 ns: 0.134 uA from uic, 0.109 uA from the operating point. The new figure is the idle
   macro's. Both meet the rows (at most 15 uA, stretch 5 uA).
+- **`power`'s three averages do not nest (open, found in the runs above).** In the `power` run at tt above the
+  whole-window average (0.93758 mW) lies below both of its halves (0.93853 and 0.94088 mW), which cannot be
+  for windows that tile; the run log shows ngspice's `meas ... avg` taking the whole window to 175 ns, not to
+  the 174.7 ns the deck asks. The same raw file integrated by trapezoids in Python (by hand, 2026-12-26
+  13:50 UTC) gives 0.93657 mW over 14.7 to 174.7 ns, between its halves (0.93466 and 0.93848). The bench's
+  figure is thus 0.1 % above the integral; both meet the 1.0 mW row. Not changed yet: the
+  bench's figure is the higher of the two, so the row is judged on the safe side.
+
+### `make sim` showed a core that is not signed off (DR13)
+
+- **The specification's command simulated the pre-layout core.** `make sim` ran the pattern with
+  `--schematic`, so rf_core came from `cells/rf_core.spice`, which since the core was drawn carries no wire
+  loads (the extraction adds them; LVS refuses ideal capacitors in the reference). A user read an access at
+  ss 1.62 V -40 C of 2.808 ns against the 3.574 ns that the sign-off measured on the extracted core (the
+  design review, DR13). Cause: the target was written before the core was drawn and was not moved with the
+  sign-off. Fix: `make sim` builds the extraction (`make extract`, about 11 s) and runs the same `signoff sim`
+  as the sign-off's `pattern` rows, on the extracted core; `make sim SCHEMATIC=1` keeps the pre-layout view
+  and prints, before and after its figures, that rf_core runs without its wires. `make sim SCHEMATIC=1
+  CORNER=ss VDD=1.62 TEMP=-40` (commit 0d9fe2e, 2026-12-26 13:41 to 13:57 UTC, 15 min 33 s on one core):
+  access_ns 2.8077, RWL to SO 0.444 ns, 0 bits wrong, every window 0.81 ns or more.
+  `make sim CORNER=ss VDD=1.62 TEMP=-40` (the tree of commit bbfb829, 2026-12-26 16:30 to 16:47 UTC, 1,007 s
+  on one core): access_ns 3.5738, RWL to SO 0.816 ns, rd_dip_pct 0.991, every figure equal to the CI run of
+  that commit at ss -40 C.
 
 ## Run times (DR7)
 
@@ -568,6 +607,17 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   1,167 s in CI's pair on cores 0 and 1 (fbafcd7), and the ss and ff runs above 1,072 to 1,249 s with six
   others. The cores share one 32 MB L3 cache and the memory; each run holds about 3 GB. The final CI
   timing is made with nothing else running on the machine.
+
+- **CI total, commit bbfb829**: 6,673 s (111 minutes) for `bash .ci/run` on a clean clone of commit bbfb829
+  with an empty HOME, held to 2 cores (`taskset -c 0,1`) with nothing else running on the machine,
+  2026-12-26 14:26 to 16:17 UTC: exit 0, SIGNOFF OPEN for `theta_port` (spec 27 of 28, `model_access` pending;
+  faults 2 of 2 caught) and SIGNOFF PASS for `rf_core`. Pytest, the build and the rf_core sign-off 313 s, spec
+  6,027 s, faults 338 s. The pattern runs, two at a time: tt -40 C 1,092 s, tt 85 C 955, ss 1,007 and 878, ff
+  1,065 and 912, sf 1,088 and 972, fs 953 and 866, tt with the 5 ns cycle 802; 10,590 s of core time against
+  10,281 s in the CI of 977d8be (the same benches: the pattern was not changed in between, so about 3 % is
+  the host). `decode` 340 s, `power` 304, `rbl_hold` 166, `standby` 141 (each now with its operating point,
+  37 to 48 Newton iterations, no gmin stepping), the faulted `decode` reruns 329 and 332 s (37 iterations
+  each). Over the project's 95 minutes by 16: `signoff/pending`, `run_time`.
 
 ### Where the pattern's time goes (DR14)
 
