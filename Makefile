@@ -5,6 +5,8 @@
 #   make layout                            the drawn core: Magic Tcl to GDS, then DRC, LVS and extraction
 #   make pex-pattern CORNER=ff             the pattern on the extracted core, as the sign-off runs it
 #   make model                             not built yet: it says so and fails
+#   make logic                             the logic's own bench (RTL and netlist against a reference)
+#   make flow                              the logic through OpenROAD to GDS: timing, DRC, LVS
 #   make netlists                          regenerate every generated view in place
 #   make test                              pytest, rebuild-and-compare, the layout, and both sign-off runs
 SHELL := /bin/bash
@@ -35,7 +37,7 @@ JOBS ?= $(shell n=$$(nproc); m=$$(awk '/MemAvailable/ {print int($$2 / 3500000)}
 SCHEMATICS := $(wildcard cells/rf_*.sch)
 REBUILT := build/rebuilt
 
-.PHONY: sim mc gds extract layout pex-pattern model netlists rebuilt test pytest signoff signoff-core install
+.PHONY: sim mc gds extract layout pex-pattern model logic flow netlists rebuilt test pytest signoff signoff-core install
 
 # `make sim` simulates what is signed off (the design review, DR13): rf_core from its extraction (`make extract`
 # builds it anew, about 11 s), the periphery from its schematics with their estimated wires. SCHEMATIC=1 runs the
@@ -94,6 +96,16 @@ pex-pattern: extract
 
 model:
 	@echo "make model: the error model is not built yet; see signoff/pending" >&2; exit 1
+
+# The logic's own bench: rtl/rf_logic.sv and its synthesised netlist against a reference of the interface, in
+# Icarus with the kit's cell models and delays from the kit's Liberty (rtl/tb/run.sh; the logic bench).
+logic:
+	rtl/tb/run.sh build/logic
+
+# The logic's OpenROAD flow to GDS, with its timing at the slow and fast corners, DRC, LVS and the comparison of
+# its netlist with cells/rf_logic.spice (flow/run.sh; the logic_flow bench). About a minute on 2 cores.
+flow:
+	NUM_CORES=2 flow/run.sh build/flow
 
 # Generated views, written where they are committed.
 netlists:

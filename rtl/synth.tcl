@@ -1,5 +1,7 @@
 # Synthesis of rf_logic onto sky130_fd_sc_hd with the kit's tt 25 C 1.80 V Liberty.
-# Run by rtl/build.sh as: yosys -c rtl/synth.tcl, with SRC (rtl/rf_logic.sv) and OUT (JSON) set.
+# Run by flow/flow.sh (which rtl/build.sh runs) and rtl/tb/run.sh as: yosys -c rtl/synth.tcl, with SRC
+# (rtl/rf_logic.sv) and OUT (JSON) set; VOUT, if set, also names a structural Verilog netlist of the same cells
+# (the OpenROAD flow's input, and the logic bench's netlist), Yosys's own cell names kept (-norename).
 # The phase gates and delay chains are kit cells instantiated and kept in the source; synthesis
 # maps the write flops (dfxtp) and read latches (dlxtp). The low-power-flow cells (lpflow_*) are
 # left out: the benches and the lead's netlists carry only the plain kit cells.
@@ -18,3 +20,4 @@ opt_clean -purge
 check -assert
 stat -liberty $lib
 write_json $::env(OUT)
+if {[info exists ::env(VOUT)]} { write_verilog -noattr -noexpr -nohex -nodec -norename $::env(VOUT) }

@@ -2,7 +2,7 @@
 """Write a Yosys JSON netlist of kit cells as a SPICE subcircuit of sky130_fd_sc_hd cells.
 
 Usage: netlist_logic.py NETLIST.json KIT.spice OUT.spice [--top rf_logic] [--source rtl/rf_logic.sv]
-                        [--wires WIRES.txt]
+                        [--wires WIRES.txt] [--ports-like REF.json]
 
 Ports keep the module's declaration order, buses flattened LSB first (WA[0] -> WA0), then VDD VSS.
 Each cell becomes one X line with its nodes in the kit subcircuit's pin order; VPWR and VPB go to
@@ -10,6 +10,11 @@ VDD, VGND and VNB to VSS. Internal nets take their source names where they have 
 depends on the input alone (cells in natural order of instance name), so a rebuild compares byte for byte.
 Anything the script cannot place (an unknown cell, a bus pin, an input left open, two ports on one
 net, a name clash in SPICE's case-blind namespace) stops it with a message and exit status 1.
+
+A cell whose name Yosys made up ($auto$..., or \\$auto$... as a flow writes it back in Verilog) is named by its
+type and output net, so the synthesised netlist and a placed one of the same cells give the same lines.
+--ports-like REF.json takes the port order from the same module in another Yosys JSON (the synthesised one),
+for a netlist whose writer reordered the ports (OpenROAD's); the two must have the same ports.
 
 --wires names estimated wire loads on inner nets of the block (not drawn yet): each line of the file is
 `NET CAP REASON...` (CAP in SPICE units, e.g. 23.2f; '#' starts a comment), and becomes a capacitor from NET to
@@ -81,10 +86,18 @@ def read_wires(path):
     return wires
 
 
-def convert(design, kit, top="rf_logic", source="rtl/rf_logic.sv", wires=()):
+def convert(design, kit, top="rf_logic", source="rtl/rf_logic.sv", wires=(), ports_like=None):
     mod = design["modules"].get(top)
     if mod is None:
         raise NetlistError(f"no module {top} in the JSON")
+    port_items = list(mod["ports"].items())
+    if ports_like is not None:
+        ref = ports_like["modules"].get(top)
+        if ref is None:
+            raise NetlistError(f"no module {top} in the reference JSON")
+        if sorted(ref["ports"]) != sorted(mod["ports"]):
+            raise NetlistError("the reference's ports differ from the netlist's")
+        port_items = [(name, mod["ports"][name]) for name in ref["ports"]]
 
     net = {}        # bit id -> node name
     taken = {"vdd": "VDD", "vss": "VSS"}  # lower-case name -> owner; SPICE nodes are case-blind
@@ -96,7 +109,7 @@ def convert(design, kit, top="rf_logic", source="rtl/rf_logic.sv", wires=()):
         return True
 
     ports = []
-    for pname, p in mod["ports"].items():
+    for pname, p in port_items:
         for bit, bname in zip(p["bits"], bit_names(pname, p)):
             if isinstance(bit, str):
                 raise NetlistError(f"port bit {bname} is the constant {bit!r}; map it to a tie cell")
@@ -134,7 +147,7 @@ def convert(design, kit, top="rf_logic", source="rtl/rf_logic.sv", wires=()):
             raise NetlistError(f"cell {cname} has type {ctype}, not a kit subcircuit")
         conns = cell["connections"]
         dirs = cell.get("port_directions", {})
-        if cell.get("hide_name", 0) or cname.startswith("$"):
+        if cell.get("hide_name", 0) or cname.lstrip("\\").startswith("$"):
             outs = [p for p in sorted(conns) if dirs.get(p) == "output" and conns[p] and isinstance(conns[p][0], int)]
             base = ctype.replace(KIT_PREFIX, "") + "_" + (node(conns[outs[0]][0], cname) if outs else "u")
         else:
@@ -188,12 +201,17 @@ def main(argv=None):
     ap.add_argument("--top", default="rf_logic")
     ap.add_argument("--source", default="rtl/rf_logic.sv")
     ap.add_argument("--wires", help="estimated wire loads on inner nets: lines of NET CAP REASON")
+    ap.add_argument("--ports-like", help="a Yosys JSON of the same module whose port order to keep")
     a = ap.parse_args(argv)
     try:
         with open(a.json) as f:
             design = json.load(f)
         wires = read_wires(a.wires) if a.wires else ()
-        text = convert(design, kit_pins(a.kit_spice), a.top, a.source, wires)
+        ref = None
+        if a.ports_like:
+            with open(a.ports_like) as f:
+                ref = json.load(f)
+        text = convert(design, kit_pins(a.kit_spice), a.top, a.source, wires, ref)
     except (NetlistError, OSError, json.JSONDecodeError, KeyError) as e:
         print(f"netlist_logic.py: {e}", file=sys.stderr)
         return 1

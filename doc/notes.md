@@ -713,3 +713,71 @@ kept.
   (xfail, not strict): cycle 18 writes row 15, which was read in cycle 16, not in cycle 17, the RE-low
   cycle (DR3), which reads no row. The property that the pattern keeps, the row written is the row of the
   last enabled read, is tested by `test_each_read_while_the_row_last_read_is_written` and passes.
+
+## The logic's bench and flow
+
+rf_logic has its own bench (`logic`: `make logic`, rtl/tb/) and goes through OpenROAD-flow-scripts to GDS
+(`logic_flow`: `make flow`, flow/). cells/rf_logic.spice, which every macro bench simulates, is now written from
+the flow's routed netlist (`make rebuilt` -> rtl/build.sh -> flow/flow.sh), and came out byte for byte the same
+as the committed file (`make rebuilt REBUILT=...`, 2026-12-26 17:47 to 17:48 UTC, 48 s on this host; every other
+rebuilt view unchanged too). So no macro figure moves.
+
+- **The flow adds no logic.** Synthesis stays rtl/synth.tcl's: it also writes its netlist as Verilog (`VOUT`),
+  which the flow takes as SYNTH_NETLIST_FILES. Every instance and net is dont_touch before floorplan
+  (flow/keep.tcl), so the stock repair steps find nothing to buffer, size or remove ("Instance count before 69,
+  after 69" in the placement's repair_design); port buffering, tie repair, CTS repair, incremental repair and
+  antenna repair are off (flow/config.mk); clock-tree synthesis and clock-inverter cloning are replaced by
+  no-ops (flow/no_cts.tcl): the clock tree is the hand-made one. Added: 24 tapvpwrvgnd_1 and fill_1 to fill_8
+  (no decap cells; none holds a transistor). The router found 0 antenna violations with the repair off.
+- **The flow's netlist differs from synthesis only in its writing.** OpenROAD writes the ports in its own order
+  and Yosys's made-up flop names escaped (`\$auto$ff.cc:337:slice$84`), so the first conversion named those cells
+  X_auto_ff_cc_337_slice_84 and put CLK PRE_B RE ... first. Fix: scripts/netlist_logic.py names a cell whose
+  name starts with `$` after the escape as it names Yosys's own (type and output net), and `--ports-like` takes
+  the port order from the synthesised JSON. With both, the same 51 lines.
+- **STA timed the read latches' closing through the delay chain.** LG = !CLK & !CLK_D (u_lg, nor2_4) falls on
+  clk_b's rise, t_d before CLK_D's; STA captured the hold check at the later input, through u_dd0 and u_dd1:
+  hold slack -1.824 ns at the slow corner on RE (flow/sta.tcl by hand on the first routed block, 2026-12-26
+  about 17:39 UTC). Fix: for the hold check alone the B-to-Y arc of u_lg is cut (flow/sta.tcl); setup keeps the
+  whole network (launch through a latch at its latest opening, capture at its earliest closing: both right).
+  Also met: the SDC's `WA*` matched WAQ too (input delays on output ports, ignored with a warning); the ports
+  are now named by their buses.
+- **Figures of the routed block** (`signoff sim signoff/theta_port.toml logic_flow --corner tt`, 2026-12-26
+  17:45:06 and 17:46:05 UTC, taskset to two cores, NUM_CORES=2; both runs alike): setup slack 0.393 ns at ss
+  -40 C 1.60 V (RAQ through the latch opening against its 1.5 ns output delay) and 0.205 ns at ff -40 C 1.95 V
+  (RA against the latch opening, with the 5.0 ns input delay); hold slack 0.111 ns at ss (RE into its latch with
+  the 0.38 ns minimum input delay) and 0.277 ns at ff; Magic full DRC 0; LVS (Magic extraction against the
+  SPICE of the routed netlist, Netgen) 0; SPICE lines differing from cells/rf_logic.spice 0. Run time 58.5 s and
+  60.2 s (the flow 0.90 and 0.93 min): the bench's time-out is 3 minutes. With the rebuild, CI gains about 2
+  minutes on 2 cores (flow twice, about 50 s each, and the logic bench's 5 s), against a CI already over the
+  project's 95 minutes (the pending row run_time).
+- **LVS against OpenROAD's own netlist failed on the supplies.** `write_verilog -include_pwr_gnd` of the final
+  odb left every cell's VPWR and VGND unconnected (`_noconnect_`), so Netgen counted 252 nets against 74. Fix:
+  LVS against the SPICE that netlist_logic.py writes from the routed netlist without wire loads (what the macro
+  simulates), with the layout's bus labels WA[0] flattened to WA0 as that script does. Both sides: 45 cells, 74
+  nets, a unique match; the kit's setup ignores tap and fill cells.
+- **The kit's cell models have no delays**, so with them alone CLK_D equals CLK and LG_W equals LG: WEN would
+  never pulse. Fix: the bench annotates SDF that OpenSTA writes from the kit's Liberty (rtl/tb/sdf.tcl) onto the
+  kit's timing views (Icarus with -gspecify): RTL at tt, and the synthesised netlist at tt, ss -40 C 1.60 V and
+  ff -40 C 1.95 V, all with the same 432 cycles (directed, then 400 random from seed 20261226; decoy inputs that
+  the latches and flops must not pass; the clock stopped high and low for 60 ns).
+- **The reference's first write window was too narrow.** It judged WEN and WEND low 0.3 ns before CLK rise: at
+  ss every write failed (836 failures in net_ss, rtl/tb/run.sh by hand, 2026-12-26 17:43 UTC). At the ss Liberty
+  LG rises 2.1 ns after CLK falls and t_w is three delay cells more, so WEN ends 0.1 ns before the next rise and
+  WEND, whose t_e would end later, is cut when LG falls after CLK rise, as rtl/rf_logic.sv draws it. The plan asks
+  for the write in the low phase, not that it end before CLK rise; the reference now judges each pulse by its
+  edges once the next high phase has settled: one pulse of each with WE, none without, none starting in the
+  high phase, WEN starting after REN fell, WEND falling after WEN. Figures (`signoff sim
+  signoff/theta_port.toml logic --corner tt`, 2026-12-26 17:45 UTC): 0 failures in 53,508 checks over 432
+  cycles and four runs; WEN's shortest pulse 1.289 ns at tt, 2.475 ns at ss, 0.857 ns at ff; WEND's least hold
+  past WEN 1.279, 0.782 and 0.856 ns; WEND's latest fall 0.843 ns after CLK rise at ss (1.089 and 2.402 ns
+  before it at tt and ff). At ss, then, WEND's hold is LG's fall, not t_e, in Liberty delays without bounce; the
+  pattern bench judges the same windows on transistors with bounce (DR2, DR6).
+- **What the bench does not catch.** Two faults were planted by hand in copies (2026-12-26 17:44 UTC): REN on
+  the RE pin instead of the latched RE, caught in every run (and kept as a pytest case,
+  tests/test_logic_flow.py); WEN ended by LG_E as WEND is, caught only at ss (209 failures): at tt and ff the
+  and3b_4 of WEND falls 15 ps after the and3b_2 of WEN, which the order check accepts. How long WEND must
+  outlast WEN is a transistor figure (the word line's fall from WEN, about 0.8 ns at tt), judged in the pattern
+  bench; the logic bench prints it (wend_hold_min_ns_*) and sets no bound on it.
+- **The row logic_checks** holds the count at 46,656 or more: the 27 checks that every cycle makes whatever its
+  inputs (8 outputs sampled in the high phase and 6 in the low one, 6 edge counts in the high phase, 5 in the low one, 2 for the write
+  pulses), times 432 cycles, times 4 runs. A run that stopped early or skipped a phase falls below it.
