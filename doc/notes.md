@@ -746,7 +746,9 @@ rebuilt view unchanged too). So no macro figure moves.
   -40 C 1.60 V (RAQ through the latch opening against its 1.5 ns output delay) and 0.205 ns at ff -40 C 1.95 V
   (RA against the latch opening, with the 5.0 ns input delay); hold slack 0.111 ns at ss (RE into its latch with
   the 0.38 ns minimum input delay) and 0.277 ns at ff; Magic full DRC 0; LVS (Magic extraction against the
-  SPICE of the routed netlist, Netgen) 0; SPICE lines differing from cells/rf_logic.spice 0. Run time 58.5 s and
+  SPICE of the routed netlist, Netgen) 0; SPICE lines differing from cells/rf_logic.spice 0. The DRC does see
+  errors: with a 0.1 um met2 square painted into the routed block it counted 1 (met2.6; flow/drc.tcl on a copy,
+  by hand, 2026-12-26 17:51 UTC). Run time 58.5 s and
   60.2 s (the flow 0.90 and 0.93 min): the bench's time-out is 3 minutes. With the rebuild, CI gains about 2
   minutes on 2 cores (flow twice, about 50 s each, and the logic bench's 5 s), against a CI already over the
   project's 95 minutes (the pending row run_time).
