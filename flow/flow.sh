@@ -12,7 +12,7 @@ set -euo pipefail
 out=${1:?usage: flow/flow.sh OUTDIR}
 root=$(cd "$(dirname "$0")/.." && pwd)
 mkdir -p "$out"; out=$(cd "$out" && pwd)
-: "${PDK_ROOT:?PDK_ROOT is not set}" "${FLOW_HOME:?FLOW_HOME is not set (OpenROAD-flow-scripts' flow folder)}"
+: "${PDK_ROOT:?PDK_ROOT is not set}" "${FLOW_HOME:?FLOW_HOME is not set: the flow folder of OpenROAD-flow-scripts}"
 ref=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
 cd "$root"
 
