@@ -4,7 +4,8 @@
 #   make mc BLOCK=cell SEEDS=30            hold SNM and write trip of the cell under mismatch
 #   make layout                            the drawn core: Magic Tcl to GDS, then DRC, LVS and extraction
 #   make pex-pattern CORNER=ff             the pattern on the extracted core, as the sign-off runs it
-#   make model                             not built yet: it says so and fails
+#   make model CORNER=tt                   the error model against a short read of the extracted macro: each
+#                                          term beside the macro's step (the `model` bench; it judges nothing)
 #   make netlists                          regenerate every generated view in place
 #   make test                              pytest, rebuild-and-compare, the layout, and both sign-off runs
 SHELL := /bin/bash
@@ -92,8 +93,11 @@ layout: extract
 pex-pattern: extract
 	$(PATTERN) --out build/pex-pattern
 
-model:
-	@echo "make model: the error model is not built yet; see signoff/pending" >&2; exit 1
+# The error model (model/, the `model` bench) at the corner's own supply and temperature: its terms beside the steps
+# of the macro's own short read, then every other figure it prints (model/show.py).
+model: extract
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model
+	$(PYTHON) -m model.show build/model/spec/model/$(CORNER)/command.log
 
 # Generated views, written where they are committed.
 netlists:

@@ -713,3 +713,89 @@ kept.
   (xfail, not strict): cycle 18 writes row 15, which was read in cycle 16, not in cycle 17, the RE-low
   cycle (DR3), which reads no row. The property that the pattern keeps, the row written is the row of the
   last enabled read, is tested by `test_each_read_while_the_row_last_read_is_written` and passes.
+
+## The error model
+
+The model (`model/`, the plan's section Model, the design review, DR4) gives read access as the worse of two
+paths from the CLK rise at the pin, each the sum of its terms, every term at the bounced rails:
+
+- a 1 (set): t_clk + t_ren + t_dec + t_rbl + t_sense + t_rd;
+- a 0 (clear through the replica, DR10): t_clk + t_ren + t_dec + t_rblr + t_sense_r + t_rleqb + t_clear;
+- t_rbl = C_RBL dV / (I_stack - I_keeper), integrated from the bounced supply where the precharge lets go (PRE_B
+  at 90 %) down to the sense trip; t_rblr the same on the replica's bitline, one `rf_repcell` on.
+
+Where each term comes from (the bench `model`, `model/bench.py`): I_stack, I_keeper, the off stacks' leakage and
+the sense trip from DC sweeps of the kit's devices at the corner, at five rail bounces from 0 to 150 mV
+(`model/decks/dev.sp`); t_ren and t_dec from one transient of the logic (its CLK pin and REN gate) and the read
+decoder with the core's RWL load (`periph.sp`); t_sense and t_rd from the read column alone (`col.sp`); t_sense_r,
+t_rleqb and t_clear from the replica column and 16 columns' clear paths alone (`rep.sp`); C_RBL is the extracted
+wire on the column's RBL (every capacitor of `build/layout/rf_core.pex.spice` touching the net, less those to the
+column's own inner nets, which the column's deck holds: 16.53 fF of the 18.49 fF sum, column 14) plus the
+devices' own capacitance on the line, measured as charge over swing in `cap.sp` (15.0 to 19.3 fF by corner).
+t_clk is 0 by construction: the REN gate sits on the CLK pin (rf_logic, DR1). No term is read from the macro's
+run, and nothing is fitted. The held-high bitline's droop is the bounce plus the keeper against 15 off stacks'
+leakage (0.002 to 0.017 mV of leakage; 150 mV of bounce); the bit-error probability is the Gaussian tail
+Q(margin / sigma), margin = the held bitline less the sense trip at the corner's bounced rails and temperature,
+sigma = the trip's mismatch: the kit's threshold sigma of about 55 mV at an nfet of 0.42/0.15 um (the plan,
+section Margin; DR8), scaled by 1/sqrt(W L) to the sense inverter's devices (the same coefficient taken for the
+PMOS, not measured here), weighted by the trip's sensitivity to each threshold from the DC runs.
+
+The reference is the bench's own short read of the extracted macro (`model/decks/read.sp`, `model/macro.py`):
+a supply ramp, row 1 written with ~W, row 0 written with W while row 1 is read, then row 0 read, every RD
+flipping; access measured as `pattern` measures it.
+
+Failures met, with cause and fix:
+
+- **The discharge waveform stepped at once.** The first block run of the read column (ss -40 C, run by hand
+  through the model's functions on a copy of a sign-off run folder's header and cells, 2026-12-26 17:41 UTC)
+  gave t_sense = -0.15 ns: the PWL that drives RBL was integrated with its limits swapped, so RBL fell in one
+  step. Fixed in `equations.discharge_wave` (since replaced by `discharge_ode`); t_sense then 0.47 ns.
+- **The macro's operating point at -40 C needed dynamic gmin stepping.** The first reference run (ss -40 C,
+  from the operating point with the cells and the write-enable flop held and Newton's guess of the idle logic,
+  as `decode`; by hand, 17:39 UTC) spent 94 s of its 121 s of analysis in gmin stepping; through `signoff sim
+  signoff/theta_port.toml model --corner ss` (17:45 UTC) 236 s wall, and the operating point it reached had
+  every write word line at 0.79 V (mid-rail: the tool notes' non-physical start). Attempts, none enough at ss
+  and sf -40 C: Newton's guess of the periphery's idle nets (predecoded lines, word lines, bitlines, the released
+  write bitlines at mid-rail, the read stacks' inner nodes); the 20 write flops' slaves held (`.ic`), with and
+  without the RD latches held; `itl1=200` (each `signoff sim ... model --corner ss` or `sf`, 17:47 to 18:00 UTC,
+  stopped once gmin stepping began). Operating-point-only decks had seemed to converge in 75 and 84 iterations,
+  but `.op` ignores `.ic`, so they tested another circuit. tt 27 C and ff 85 C converged directly. Fix: the
+  reference starts from a supply ramp (DR12's other start: uic, every node at 0 V, both rails rising to VDD
+  over 2 ns with CLK low), no operating point at all, and writes both rows it reads after the ramp. While the
+  logic powers up, word lines open: `macro_wl_powerup_pct` (the highest WWL or RWL before the first CLK rise,
+  in % of VDD) is 103 to 104 % at every corner, and at sf WWL15 stands open at 1.62 V at the first edge (the
+  write-enable flop powered up holding 1). The read uses only rows 0 and 1, written after, and the bench fails
+  unless both words read back right, so no figure depends on the power-up; but no row holds that figure, as
+  DR12's test asks of the other macro benches.
+- **Device terms at the full bounce while the fast corners discharge during the bounce.** First full run at
+  ff 85 C (`signoff sim signoff/theta_port.toml model --corner ff`, 17:52 UTC): access_error_pct 5.34 (model
+  1.152 ns, macro 1.093 ns), RWL to SO 0.287 ns against 0.258 ns. At ff the word line reaches 90 % 0.48 ns after
+  CLK, half-way through the rails' 1 ns bounce edge, while the DC tables were taken at the full 150 mV. Fix:
+  the DC sweep at five bounces and the discharge integrated in time, C dV/dt = -(I_stack - I_keeper) at the
+  bounce of each instant (`equations.discharge_ode`): t_rbl 0.159 to 0.143 ns.
+- **The block decks used the leaf schematics' diffusions.** The sense, latch and replica stages came out 4 to
+  8 % slower than the macro's at every corner (ff: SO to RD 0.181 against 0.169 ns, SOR to RLEQB 0.134 against
+  0.123, RLEQB to RD 0.273 against 0.255). Cause: the schematics give each device one finger with W x 0.29 um
+  of diffusion a side; the drawn column has two-finger devices sharing diffusions. Fix: the read column and the
+  replica in the block decks are taken from the extraction itself (`loads.drawn_blocks`: every device and
+  capacitor on the block's own nets). That first counted RLEQB's couplings to the 16 columns' LB and SO twice
+  (in the blocks and in RLEQB's lumped wire, 11.5 of its 35.96 fF): t_rleqb 0.154 ns at ff; fix: each line's
+  lumped wire leaves out the capacitors to the blocks' inner nets (`loads.outside_caps`): 0.142 ns.
+- **Not resolved, within the row:** SOR to RLEQB stays 7 to 18 % long at every corner (tt 0.191 against
+  0.162 ns), the largest term error left; RLEQB's remaining wire (24.47 fF) is lumped to ground at its far end.
+
+Results, each `signoff sim signoff/theta_port.toml model --corner C --out FOLDER` on the committed model, two at
+a time with other simulations on the machine (2026-12-26; the row model_access holds access_error_pct to 10 %):
+
+| corner | UTC | wall | model ns (1 / 0) | macro ns (1 / 0) | error % | margin mV | sigma mV | P(bit error) |
+|---|---|---|---|---|---|---|---|---|
+| tt 1.8 V 27 C | 18:03 to 18:05 | 83 s | 1.375 / 1.684 | 1.368 / 1.641 | 2.62 | 787 | 29.5 | 1.1e-156 |
+| ss 1.62 V -40 C | 18:05 to 18:07 | 87 s | 2.984 / 3.619 | 2.988 / 3.571 | 1.35 | 690 | 35.5 | 2.4e-84 |
+| ff 1.98 V 85 C | 18:03 to 18:05 | 79 s | 0.924 / 1.137 | 0.909 / 1.094 | 3.96 | 838 | 25.4 | 2.1e-238 |
+| sf 1.62 V -40 C | 18:05 to 18:07 | 92 s | 2.660 / 3.295 | 2.634 / 3.235 | 1.84 | 819 | 34.4 | 2.4e-125 |
+| fs 1.98 V 85 C | 18:06 to 18:08 | 85 s | 1.120 / 1.374 | 1.113 / 1.325 | 3.72 | 737 | 26.2 | 8.1e-175 |
+
+Each run: the model's own decks about 20 s, the macro's read 53 to 67 s (no operating point; a 29 ns
+transient from the ramp), against the 70 s a corner aimed at. The macro's access at ss -40 C (3.571 ns, a 0)
+sits within 0.01 ns of the sign-off pattern's 3.574 ns. The held bitline droops by 150.00 mV at every corner,
+the bounce: the 15 off stacks leak 1 to 29 pA against a keeper of 1 to 10 uA at the trip.
