@@ -12,8 +12,12 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "measure"))
 import rawfile  # noqa: E402
 from waves import first, last, at, rail_level  # noqa: E402
+import wl_start  # noqa: E402
 
 from model import netlist  # noqa: E402
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+import gen_ic  # noqa: E402
 
 BITS, ROWS = 16, 16
 READ_ROW = 0                    # edge 1 reads row 0 (written at edge 0); edge 0 reads row 1 (written at edge A)
@@ -36,6 +40,52 @@ def word_inc(word):
     return "\n".join(out) + "\n"
 
 
+def start_inc(word):
+    """The defined start (DR11, DR12): row 0 holds ~W and row 1 W, the inverses of the words edges 0 and A write into
+    them, so that both writes flip every cell; the other rows all ones, each read stack on (the most leakage on the
+    read bitlines); the write-enable flop cleared; the idle logic's phase nets as Newton's first guess. From the
+    bench generator of the other macro benches (scripts/gen_ic.py)."""
+    words = [~word & 0xFFFF, word] + [0xFFFF] * (ROWS - 2)
+    lines = gen_ic.ic_lines(words) + [gen_ic.LOGIC_START] + gen_ic.nodeset_lines()
+    return "\n".join(lines) + "\n"
+
+
+GUESS_TEMP = 27     # where the idle macro's operating point converges directly (the design notes, The error model)
+
+
+def guess_body(body):
+    """The read deck as a first run: its operating point at GUESS_TEMP and one step, every node saved."""
+    out, skip = [], False
+    for line in body.splitlines():
+        low = line.lower()
+        if low.startswith(".save") or (skip and low.startswith("+")):
+            skip = True
+            continue
+        skip = False
+        if low.startswith(".include save.inc") or low.startswith(".include guess.inc"):
+            continue
+        if low.startswith(".tran"):
+            out += [f".temp {GUESS_TEMP}", ".tran 1p 2p"]
+            continue
+        if low.startswith("write read.raw"):
+            line = "write guess.raw"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def guess_inc(w):
+    """.nodeset of every periphery node at its value in the first run (cells are held by .ic; devices' inner
+    nodes, v(m....), are not nodes of the netlist)."""
+    nodes = []
+    for name, vec in w.items():
+        if not name.startswith("v(xdut.") or name.endswith("_q)") and ".xc" in name or name.endswith("_qb)") and ".xc" in name:
+            continue
+        nodes.append(f"{name}={float(np.atleast_1d(vec)[0]):.4f}")
+    if not nodes:
+        raise netlist.SimError("macro guess: no periphery node in the first run's raw file")
+    return "".join((".nodeset " if k == 0 else "+ ") + " ".join(nodes[k:k + 6]) + "\n" for k in range(0, len(nodes), 6))
+
+
 def save_inc():
     nodes = [f"v(xdut.xcore.rbl{j}) v(xdut.xcore.xrc{j}_so)" for j in range(BITS)]
     nodes += [f"v(xdut.wwl{r}) v(xdut.rwl{r})" for r in range(ROWS)]
@@ -44,7 +94,10 @@ def save_inc():
 
 def run(folder, word, minutes=20):
     body = (netlist.DECKS / "read.sp").read_text()
-    files = [("word.inc", word_inc(word)), ("save.inc", save_inc())]
+    files = [("word.inc", word_inc(word)), ("start.inc", start_inc(word))]
+    first = netlist.write_deck(folder, "macro_guess", guess_body(body), files, macro=True)
+    netlist.run_deck(first, minutes)
+    files += [("save.inc", save_inc()), ("guess.inc", guess_inc(rawfile.read(first / "guess.raw")))]
     deck = netlist.write_deck(folder, "macro_read", body, files, macro=True)
     log = netlist.run_deck(deck, minutes)
     return deck, log
@@ -102,12 +155,10 @@ def analyse(w, word):
             "step_rwl_sor_ns": (sor - rwl) * 1e9, "step_sor_rleqb_ns": (leq - sor) * 1e9,
             "step_rleqb_rd_ns": (e + d0 - leq) * 1e9,
             "macro_slowest_one_bit": j1, "macro_slowest_zero_bit": j0}
-    # the power-up (DR12): the highest word line before edge A, in % of VDD; printed, not judged (rows 0 and 1
-    # are written after it and read back right, or the bench fails)
-    edge_a = first(t, clk, vdd / 2, +1, 0.0)
-    before = t < edge_a
-    wls = [vec(f"v(xdut.{p}wl{r})") for p in ("w", "r") for r in range(ROWS)]
-    fig["macro_wl_powerup_pct"] = max(float(v[before].max()) for v in wls) / vdd * 100
+    # the start (DR12): the highest word line before edge A, in % of the macro's rails, as every macro bench prints
+    # it (measure/wl_start.py; the project row start_model)
+    fig |= wl_start.wl_start(t, clk, [vec(f"v(xdut.wwl{r})") for r in range(ROWS)],
+                             [vec(f"v(xdut.rwl{r})") for r in range(ROWS)], lo, hi)
     return fig
 
 

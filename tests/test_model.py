@@ -101,3 +101,23 @@ def test_outside_caps():
     text = (CASES / "caps.spice").read_text()
     assert loads.outside_caps(text, "rbl0", lambda n: n == "rbl1") == pytest.approx(12.0e-15, rel=1e-9)
     assert loads.outside_caps(text, "rbl0", lambda n: False) == pytest.approx(12.5e-15, rel=1e-9)
+
+
+def test_guess_run_is_the_read_deck_at_27_c_for_its_operating_point_alone():
+    # model/macro.py: the first run keeps the circuit and its start, saves every node, and runs one step at 27 C
+    from model import macro
+    body = ("Vvdd vdd_b 0 1.8\n.include start.inc\n.include guess.inc\n.save v(a) v(b)\n+ v(c)\n"
+            ".include save.inc\n.tran 0.2n 30n 0 1n\n.control\nrun\nwrite read.raw\n.endc\n")
+    out = macro.guess_body(body).splitlines()
+    assert out == ["Vvdd vdd_b 0 1.8", ".include start.inc", ".temp 27", ".tran 1p 2p", ".control", "run",
+                   "write guess.raw", ".endc"]
+
+
+def test_guess_nodeset_holds_the_periphery_not_the_held_cells_nor_device_nodes():
+    import numpy as np
+    from model import macro
+    w = {"time": np.array([0.0, 1e-12]), "v(xdut.wwl0)": np.array([0.01234, 0.5]),
+         "v(xdut.xcore.xc0_0_q)": np.array([1.8, 1.8]), "v(xdut.xcore.xc0_0_qb)": np.array([0.0, 0.0]),
+         "v(m.xdut.x1.msky130#body)": np.array([0.3, 0.3]), "v(clk)": np.array([0.0, 0.0]),
+         "v(xdut.xlogic.x1.a_1#)": np.array([1.79996, 1.8])}
+    assert macro.guess_inc(w) == ".nodeset v(xdut.wwl0)=0.0123 v(xdut.xlogic.x1.a_1#)=1.8000\n"

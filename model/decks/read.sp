@@ -1,14 +1,16 @@
 * model read: a short read sequence of the whole macro, the reference the error model is judged against
-* The macro powers up from a supply ramp (the design review, DR12: as a chip does; no step of the full supply, and
-* no operating point, which at -40 C ngspice reached only by dynamic gmin stepping, minutes a run, and once with
-* every write word line at mid-rail: the design notes, The error model). Every node starts at 0 V and both rails of
-* the macro, its input buffers and its RD loads rise from 0 V to VDD over the first 2 ns, CLK held low. Then three
-* clock edges, 10 ns apart:
+* The macro starts as a chip does (the design review, DR12): from ngspice's operating point, idle with CLK low, every
+* cell and the logic's write-enable flop held by .ic (start.inc, written by model/macro.py: rows 0 and 1 hold the
+* inverse of the word written into them, the other rows all ones, so that each of their read stacks is on), then
+* released when the transient begins. At -40 C Newton did not reach that operating point from the idle logic's
+* guess alone (dynamic gmin stepping, minutes a run, once with every write word line at mid-rail: the design notes,
+* The error model); so Newton's first guess of every periphery node (guess.inc, .nodeset, released before the
+* operating point is final) is the same circuit's operating point at 27 C, where it converges directly, found by a
+* first run of this deck (model/macro.py). Then three clock edges, 10 ns apart:
 *   edge A (4 ns)  writes row 1 with ~W (RE low);
-*   edge 0         writes row 0 with W and reads row 1: every RD goes to ~W, whatever it powered up to;
+*   edge 0         writes row 0 with W and reads row 1: every RD goes to ~W;
 *   edge 1         reads row 0: every RD flips, the bits of W that are 1 set by their sense, those that are 0
 *                  cleared through the replica column (RLEQB). This read is the one measured.
-* The other rows keep what they powered up to: the read columns see them only as their off read stacks' leakage.
 * W (word.inc, written by model/bench.py) holds a 1 in the column with the largest extracted read bitline.
 * Bounce as in the pattern bench (the plan, section Margin, "Bounce"): from each CLK rise VDD falls and VSS rises
 * by 150 mV over 1 ns, stay there to CLK fall and return over 1 ns. Inputs change 0.5 ns after the edge before
@@ -18,11 +20,9 @@
 .param ta=4n
 .param t0={ta+tck}
 .param bounce=0.15
-.param t_ramp=2n
 
-* the supply ramp, then the bounce on each evaluation
-Vramp vdd_r 0 PWL(0 0 {t_ramp} {vdd})
-Vvdd vdd_b vdd_r PULSE(0 {-bounce} {ta} 1n 1n {tck/2-1e-9} {tck})
+* the rails, bounced on each evaluation
+Vvdd vdd_b 0 PULSE({vdd} {vdd-bounce} {ta} 1n 1n {tck/2-1e-9} {tck})
 Vvss vss_b 0 PULSE(0 {bounce} {ta} 1n 1n {tck/2-1e-9} {tck})
 Vclk clk_i 0 PULSE(0 {vdd} {ta} 0.1n 0.1n {tck/2-0.1e-9} {tck})
 Xbuf_clk clk_i vss_b vss_b vdd_b vdd_b clk sky130_fd_sc_hd__clkbuf_4
@@ -39,6 +39,8 @@ Xbuf_ra0 ra0_i vss_b vss_b vdd_b vdd_b ra0 sky130_fd_sc_hd__buf_2
 * WA1-3 and RA1-3 low: tied to the bounced ground, as a buffer holding 0 would be. WD: ~W for edge A, W after
 * (word.inc: a source and a kit buffer a bit).
 .include word.inc
+.include start.inc
+.include guess.inc
 
 Xdut clk we wa0 vss_b vss_b vss_b wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15
 + re ra0 vss_b vss_b vss_b rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15 vdd_b vss_b theta_port
@@ -70,7 +72,7 @@ Crd15 rd15 vss_b 20f
 .include save.inc
 * Newton tolerances and step limit as in the pattern bench (the design notes, Run times).
 .options noinit vntol=5e-5 abstol=1e-9
-.tran 0.2n {t0+tck+tck/2} 0 1n uic
+.tran 0.2n {t0+tck+tck/2} 0 1n
 
 .control
 run

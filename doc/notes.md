@@ -811,8 +811,9 @@ section Margin; DR8), scaled by 1/sqrt(W L) to the sense inverter's devices (the
 PMOS, not measured here), weighted by the trip's sensitivity to each threshold from the DC runs.
 
 The reference is the bench's own short read of the extracted macro (`model/decks/read.sp`, `model/macro.py`):
-a supply ramp, row 1 written with ~W, row 0 written with W while row 1 is read, then row 0 read, every RD
-flipping; access measured as `pattern` measures it.
+from the operating point with every cell and the write-enable flop held (DR12), Newton's first guess of the
+periphery being the same circuit's operating point at 27 C from a first short run; row 1 written with ~W, row 0
+written with W while row 1 is read, then row 0 read, every RD flipping; access measured as `pattern` measures it.
 
 Failures met, with cause and fix:
 
@@ -830,13 +831,25 @@ Failures met, with cause and fix:
   without the RD latches held; `itl1=200` (each `signoff sim ... model --corner ss` or `sf`, 17:47 to 18:00 UTC,
   stopped once gmin stepping began). Operating-point-only decks had seemed to converge in 75 and 84 iterations,
   but `.op` ignores `.ic`, so they tested another circuit. tt 27 C and ff 85 C converged directly. Fix: the
-  reference starts from a supply ramp (DR12's other start: uic, every node at 0 V, both rails rising to VDD
-  over 2 ns with CLK low), no operating point at all, and writes both rows it reads after the ramp. While the
-  logic powers up, word lines open: `macro_wl_powerup_pct` (the highest WWL or RWL before the first CLK rise,
-  in % of VDD) is 103 to 104 % at every corner, and at sf WWL15 stands open at 1.62 V at the first edge (the
-  write-enable flop powered up holding 1). The read uses only rows 0 and 1, written after, and the bench fails
-  unless both words read back right, so no figure depends on the power-up; but no row holds that figure, as
-  DR12's test asks of the other macro benches.
+  reference first started from a supply ramp (DR12's other start: uic, every node at 0 V, both rails rising to
+  VDD over 2 ns with CLK low; commit f9ddcc5). While the logic powered up, word lines opened: the highest WWL or
+  RWL before the first CLK rise was 103 to 104 % of VDD at every corner, and at sf WWL15 stood open at 1.62 V at
+  the first edge (the write-enable flop powered up holding 1), which DR12 does not allow a macro bench. Cause of
+  the cold failure, found on the pattern's own start (`pattern` deck at tt -40 C with `tran 1p 2p` in place of its
+  transient, ngspice by hand on copies of a `signoff sim` run folder, 2026-12-26 17:49 to 18:12 UTC): the same
+  start converges directly at 27 C (38 Newton iterations) but not at -40 C; with a `.nodeset` of every node of the
+  periphery (logic, decoders, drivers, bitlines and word lines: 1,166 nodes) at its value in the 27 C operating
+  point, the -40 C one converged directly (202 iterations, operating point and first steps); with the logic's
+  nodes alone, the core's alone, the decoders' and the rest without the logic, or the logic with only one of them,
+  it did not; `gminsteps=0` (source stepping: failed after 358 s) and `itl1=1000` did not either. So no small set
+  of nodes is at fault: at -40 C the idle periphery's off stacks and released bitlines leak so little that
+  Newton needs a close guess of all of it. Fix: the model bench, a command, first runs the same read deck at
+  27 C for its operating point alone (`model/macro.py`, `macro_guess`, about 25 s), then runs the read at the
+  corner from the operating point with the cells held and that guess as `.nodeset` (released before the operating
+  point is final, so the operating point is the circuit's own at the corner). Every corner's operating point then
+  converged directly, in 9 to 29 iterations; the highest word line before the first edge, now taken against the
+  bounced rails by measure/wl_start.py as in the other macro benches, is under 0.001 % at ss (project row
+  `start_model`, at most 10 %). The runs below.
 - **Device terms at the full bounce while the fast corners discharge during the bounce.** First full run at
   ff 85 C (`signoff sim signoff/theta_port.toml model --corner ff`, 17:52 UTC): access_error_pct 5.34 (model
   1.152 ns, macro 1.093 ns), RWL to SO 0.287 ns against 0.258 ns. At ff the word line reaches 90 % 0.48 ns after
@@ -854,18 +867,30 @@ Failures met, with cause and fix:
 - **Not resolved, within the row:** SOR to RLEQB stays 7 to 18 % long at every corner (tt 0.191 against
   0.162 ns), the largest term error left; RLEQB's remaining wire (24.47 fF) is lumped to ground at its far end.
 
-Results, each `signoff sim signoff/theta_port.toml model --corner C --out FOLDER` on the committed model, two at
-a time with other simulations on the machine (2026-12-26; the row model_access holds access_error_pct to 10 %):
+Results from the operating-point start, each `signoff sim signoff/theta_port.toml model --corner C --out FOLDER`,
+2026-12-26, ss and sf at once (18:14 to 18:17 UTC), then tt, ff and fs at once (18:18 to 18:20 UTC), with other
+simulations on the machine; the row model_access holds access_error_pct to 10 %:
 
-| corner | UTC | wall | model ns (1 / 0) | macro ns (1 / 0) | error % | margin mV | sigma mV | P(bit error) |
-|---|---|---|---|---|---|---|---|---|
-| tt 1.8 V 27 C | 18:03 to 18:05 | 83 s | 1.375 / 1.684 | 1.368 / 1.641 | 2.62 | 787 | 29.5 | 1.1e-156 |
-| ss 1.62 V -40 C | 18:05 to 18:07 | 87 s | 2.984 / 3.619 | 2.988 / 3.571 | 1.35 | 690 | 35.5 | 2.4e-84 |
-| ff 1.98 V 85 C | 18:03 to 18:05 | 79 s | 0.924 / 1.137 | 0.909 / 1.094 | 3.96 | 838 | 25.4 | 2.1e-238 |
-| sf 1.62 V -40 C | 18:05 to 18:07 | 92 s | 2.660 / 3.295 | 2.634 / 3.235 | 1.84 | 819 | 34.4 | 2.4e-125 |
-| fs 1.98 V 85 C | 18:06 to 18:08 | 85 s | 1.120 / 1.374 | 1.113 / 1.325 | 3.72 | 737 | 26.2 | 8.1e-175 |
+| corner | model ns (0) | macro ns (worst, a 0) | error % | model decks s | macro guess and read s |
+|---|---|---|---|---|---|
+| tt 1.8 V 27 C | 1.684 | 1.640 | 2.69 | 24 | 93 |
+| ss 1.62 V -40 C | 3.619 | 3.568 | 1.43 | 23 | 97 |
+| ff 1.98 V 85 C | 1.137 | 1.094 | 3.98 | 22 | 98 |
+| sf 1.62 V -40 C | 3.295 | 3.235 | 1.83 | 22 | 168 |
+| fs 1.98 V 85 C | 1.374 | 1.324 | 3.73 | 27 | 94 |
 
-Each run: the model's own decks about 20 s, the macro's read 53 to 67 s (no operating point; a 29 ns
-transient from the ramp), against the 70 s a corner aimed at. The macro's access at ss -40 C (3.571 ns, a 0)
-sits within 0.01 ns of the sign-off pattern's 3.574 ns. The held bitline droops by 150.00 mV at every corner,
-the bounce: the 15 off stacks leak 1 to 29 pA against a keeper of 1 to 10 uA at the trip.
+The same from the supply ramp (commit f9ddcc5, 18:03 to 18:08 UTC, 79 to 92 s a run), with margin, sigma and
+the error probability of each corner:
+
+| corner | model ns (1 / 0) | macro ns (1 / 0) | error % | margin mV | sigma mV | P(bit error) |
+|---|---|---|---|---|---|---|
+| tt 1.8 V 27 C | 1.375 / 1.684 | 1.368 / 1.641 | 2.62 | 787 | 29.5 | 1.1e-156 |
+| ss 1.62 V -40 C | 2.984 / 3.619 | 2.988 / 3.571 | 1.35 | 690 | 35.5 | 2.4e-84 |
+| ff 1.98 V 85 C | 0.924 / 1.137 | 0.909 / 1.094 | 3.96 | 838 | 25.4 | 2.1e-238 |
+| sf 1.62 V -40 C | 2.660 / 3.295 | 2.634 / 3.235 | 1.84 | 819 | 34.4 | 2.4e-125 |
+| fs 1.98 V 85 C | 1.120 / 1.374 | 1.113 / 1.325 | 3.72 | 737 | 26.2 | 8.1e-175 |
+
+A run from the operating point costs about 120 s of one core (the model's decks about 23 s, the guess about 25 s,
+the read about 70 s), against the 70 s a corner aimed at; the bench's time-out is three times the slowest, sf's
+190 s. The macro's access at ss -40 C (3.568 ns, a 0) sits within 0.01 ns of the sign-off pattern's 3.574 ns. The
+held bitline droops by 150.00 mV at every corner, the bounce: the 15 off stacks leak 1 to 29 pA against a keeper of 1 to 10 uA at the trip.
