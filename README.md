@@ -56,9 +56,7 @@ and the rf_core sign-off 5.2 minutes, spec 100.5, faults 5.6). That is over the 
 allows itself on 2 cores, so that a host a fifth slower still fits CI's 120; it stands in `signoff/pending`
 (`run_time`, with where the time goes and the levers tried). Temperatures are the corner's own unless the
 row names -40 and 85 C. `signoff/rf_core.toml` in the same run: SIGNOFF PASS (drc, lvs, pex; `core_rwl_rd`
-0.654 ns at ss). The commit after that run starts the `pattern` bench from the operating point too (the
-design review, DR12; row `start_pattern`, not in this table): its runs are named in doc/notes.md, The macro
-benches' start.
+0.654 ns at ss).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | First cut (worst, where) |
 |---|---|---|---|---|---|---|---|---|
@@ -136,8 +134,15 @@ folder, and exits 1 when a row misses. `make mc BLOCK=cell
 SEEDS=30` shows the sign-off's mean and sigma of the cell's hold SNM and write trip under mismatch, and
 mean less 4 sigma worked from them, by default where the specification's rows hold them (every corner, -40
 and 85 C, 1.62 V; CORNER, VDD and TEMP on the command line narrow it; about 4 minutes); it judges nothing
-itself. `make model` stops with a message: the model is not built yet (see `signoff/pending`). `make
-netlists` regenerates every generated view in place.
+itself. `make model CORNER=tt` runs the sign-off's `model` bench at a corner and prints the error model
+(`model/`) term by term beside the same steps of its own short read of the extracted macro, and the access
+error (the row `model_access`, at most 10 % at every corner); it judges nothing itself (doc/notes.md, The
+error model). `make logic` runs the logic's own bench (rtl/tb/: the RTL and the synthesised netlist in Icarus
+against a reference of the interface, with the kit's cell delays) and `make flow` takes rf_logic through
+OpenROAD-flow-scripts to GDS (flow/: timing at the kit's slow and fast corners, DRC and LVS of the routed block,
+and the SPICE that the macro simulates written from the routed netlist; doc/notes.md, The logic's bench and
+flow). `make datasheet` draws the datasheet's plots ([doc/datasheet.md](doc/datasheet.md)). `make netlists`
+regenerates every generated view in place.
 
 `make test` is the project's test command (CI runs it through `.ci/run`): pytest on the measurement
 scripts and generators, a rebuild of every generated view (xschem netlists, the logic's SPICE, the core's
@@ -149,7 +154,8 @@ the shorter macro benches (`power`, `rbl_hold`, `standby`, `decode` and the two 
 2 to 6 minutes each) and 600 mismatch runs of the cell; its time on 2 cores is in Results.
 
 **Tools the project needs:** ngspice 45, xschem, Yosys (with read_slang), Magic, Netgen and KLayout (for the
-sign-off's drc, lvs and extraction), Python 3.11 with the packages of
+sign-off's drc, lvs and extraction), Icarus Verilog (the logic's bench), OpenROAD with OpenROAD-flow-scripts
+under `$FLOW_HOME` and OpenSTA (the logic's flow), Python 3.11 with the packages of
 `requirements.txt`, the SKY130 kit under `$PDK_ROOT` (sky130A), and `signoff`, the sign-off command that
 judges every row of the specification. Only the last line `SIGNOFF PASS` of `signoff run` means signed off;
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
@@ -159,7 +165,9 @@ judges every row of the specification. Only the last line `SIGNOFF PASS` of `sig
 | folder | what |
 |---|---|
 | `cells/` | leaf cells as xschem schematics (`rf_bitcell`, `rf_rcol`, `rf_repcell`, `rf_rrep`, `rf_wdrv`, `rf_predec`, `rf_wlnor`) with their generated netlists; SPICE above them (`rf_dec`, `theta_port`, and `rf_core`, written flat by `scripts/gen_core.py`); the logic's generated netlist `rf_logic.spice` |
-| `rtl/` | the logic in SystemVerilog, its Yosys script, `build.sh` and the estimated wire loads of its inner nets (`wire_loads.txt`) |
+| `rtl/` | the logic in SystemVerilog, its Yosys script, `build.sh` and the estimated wire loads of its inner nets (`wire_loads.txt`); `rtl/tb/` the logic's own bench |
+| `flow/` | the logic's OpenROAD flow (config, constraints, the scripts of its timing, DRC and LVS) |
+| `model/` | the error model (its equations, the loads taken from the extraction, its block and device decks, and the `model` bench) |
 | `benches/` | ngspice decks: `pattern`, `decode`, `cell_hold`, `cell_write`, `rbl_hold`, `standby`, `power`, `core_read`, and the start files that `scripts/gen_ic.py` writes |
 | `measure/` | Python measurement scripts (pattern and decode figures, SNM, held-high margin, raw-file reader) |
 | `scripts/` | generators (core netlist, pattern stimulus, benches' start files, logic netlist), `plot_layout.py` and `mc.py` |
