@@ -5,6 +5,7 @@
 #   make layout                            the drawn core: Magic Tcl to GDS, then DRC, LVS and extraction
 #   make pex-pattern CORNER=ff             the pattern on the extracted core, as the sign-off runs it
 #   make model                             not built yet: it says so and fails
+#   make datasheet                         the datasheet's plots from doc/data/ (make timing: its pin timing runs)
 #   make netlists                          regenerate every generated view in place
 #   make test                              pytest, rebuild-and-compare, the layout, and both sign-off runs
 SHELL := /bin/bash
@@ -35,7 +36,7 @@ JOBS ?= $(shell n=$$(nproc); m=$$(awk '/MemAvailable/ {print int($$2 / 3500000)}
 SCHEMATICS := $(wildcard cells/rf_*.sch)
 REBUILT := build/rebuilt
 
-.PHONY: sim mc gds extract layout pex-pattern model netlists rebuilt test pytest signoff signoff-core install
+.PHONY: sim mc gds extract layout pex-pattern model datasheet timing netlists rebuilt test pytest signoff signoff-core install
 
 # `make sim` simulates what is signed off (the design review, DR13): rf_core from its extraction (`make extract`
 # builds it anew, about 11 s), the periphery from its schematics with their estimated wires. SCHEMATIC=1 runs the
@@ -94,6 +95,22 @@ pex-pattern: extract
 
 model:
 	@echo "make model: the error model is not built yet; see signoff/pending" >&2; exit 1
+
+# The datasheet's plots (doc/*.png, doc/datasheet.md) from the small tables in doc/data/, each of whose first line
+# names the run that made it; each script's --from rebuilds its table from a run folder (see its header).
+datasheet:
+	$(PYTHON) scripts/plot_access.py
+	$(PYTHON) scripts/plot_butterfly.py
+	$(PYTHON) scripts/plot_write_trip.py
+	$(PYTHON) scripts/plot_rbl_hold.py
+
+# The datasheet's pin timing (setup and hold at CLK, RD's access and retain): scripts/timing.py bisects the
+# timing_write and timing_read benches through `signoff sim` at ss and ff, TIMING_JOBS macro transients at a time
+# (each about 3 GB; about 200 runs of 1.5 to 2.5 minutes). Only when asked: never part of `make test`.
+TIMING_JOBS ?= 3
+TIMING_CORNERS ?= ss,ff
+timing: extract
+	$(PYTHON) scripts/timing.py --corners $(TIMING_CORNERS) --jobs $(TIMING_JOBS) --out build/timing
 
 # Generated views, written where they are committed.
 netlists:

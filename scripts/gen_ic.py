@@ -12,13 +12,17 @@ benches' start).
   standby_ic.inc   row 0 holds 0x0000, every other row 0xFFFF
   power_ic.inc     row 0 holds 0xFFFF, even rows from 2 0x0000, odd rows 0xFFFF (row 15, the row read every
                    cycle, holds 0xFFFF)
+  timing_write_ic.inc  every row holds 0xAAAA, the inverse of the word 0x5555 that the write timing bench writes
+                   (and the old word of its WD case), so that the write under test flips every cell it reaches
+  timing_read_ic.inc   row 0 holds 0x5555, rows 1 and 4 0xAAAA (the rows whose address differs from row 0 in RA0
+                   and RA2), row 15 0x00FF (the word read before the read under test), every other row 0x0000
 
 Bit j of a row's word is the cell in column j (Q high for 1). A cell is reached as CELL names it.
 Every file also clears the logic's registered write enable (its flop's slave latch and output, LOGIC_START): from
 all nodes at 0 V the flop powered up holding 1, and the write pulse that the low phase before edge 0 then made
 wrote row 15 (`pattern` at tt with a 5 ns cycle, 2026-12-25). The pattern's file also saves each cell's Q, so that
 measure/pattern.py reads the state of every cell at edge 0 instead of assuming it.
-Usage: python3 scripts/gen_ic.py OUT_DIR   (writes the five files there; the committed ones are in benches/)
+Usage: python3 scripts/gen_ic.py OUT_DIR   (writes the seven files there; the committed ones are in benches/)
 """
 
 import pathlib
@@ -59,6 +63,15 @@ def power_words():
     return [0xFFFF] + [0x0000 if r % 2 == 0 else 0xFFFF for r in range(1, ROWS)]
 
 
+def timing_read_words():
+    """The read timing bench: row 0 and the rows one address bit away from it (RA0: row 1, RA2: row 4) hold a word
+    and its inverse, so that every bit tells which row was read; row 15 holds 0x00FF, read before the read under
+    test, which differs from both."""
+    words = [0x0000] * ROWS
+    words[0], words[1], words[4], words[15] = 0x5555, 0xAAAA, 0xAAAA, 0x00FF
+    return words
+
+
 BENCHES = {
     "pattern": ("each row holds the inverse of the first word the pattern writes into it",
                 pattern.start_words()),
@@ -68,6 +81,9 @@ BENCHES = {
     "standby": ("row 0 holds 0x0000, every other row 0xFFFF", [0x0000] + [0xFFFF] * (ROWS - 1)),
     "power": ("row 0 holds 0xFFFF, even rows from 2 0x0000, odd rows 0xFFFF (row 15, read every cycle, all ones)",
               power_words()),
+    "timing_write": ("every row holds 0xAAAA, the inverse of the word the write timing bench writes", [0xAAAA] * ROWS),
+    "timing_read": ("row 0 holds 0x5555, rows 1 and 4 0xAAAA, row 15 0x00FF, every other row 0x0000",
+                    timing_read_words()),
 }
 
 UIC = {"pattern"}   # the benches that start with uic; the others start from the operating point
