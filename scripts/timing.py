@@ -14,6 +14,7 @@ its old level by 10 % of its swing (and by 50 %), the figure a downstream flop's
 
 Usage: python3 scripts/timing.py [--corners ss,ff] [--only KEY,...] [--jobs 3] [--resolution 0.02]
                                  [--bracket KEY:CORNER=LO,HI ...] [--stop-at HH:MM] [--out build/timing]
+       python3 scripts/timing.py --out build/timing --summarise "the run's command and UTC time"
 Writes OUT/timing.csv (one row a search: setup and hold at the pins, the runs it took), OUT/runs.csv (every
 run: its skew, outcome, pin skew, access, retain, wall time) and prints a table.
 """
@@ -256,6 +257,31 @@ PRIORITY = ["wd", "wa0_rise", "ra0_rise", "ra2_rise", "re_rise", "we_rise", "wa0
             "re_fall", "we_fall", "wa2_rise", "wa2_fall"]
 
 
+def summarise(out, run, data_dir):
+    """Copies OUT/timing.csv to DATA_DIR/timing.csv under a first line naming the run, and writes
+    DATA_DIR/rd_timing.csv: at each corner, RD's access (the largest over the read runs whose input changed
+    earliest in their search, long before the edge) and its retain (the least over every read run with
+    a clean outcome, NEW or OLD)."""
+    out, data_dir = pathlib.Path(out), pathlib.Path(data_dir)
+    rows = list(csv.DictReader(open(out / "runs.csv")))
+    (data_dir / "timing.csv").write_text(f"# {run}\n" + (out / "timing.csv").read_text())
+    lines = [f"# {run}", "corner,access_ns,access_runs,retain10_ns,retain50_ns,retain_runs"]
+    for corner in dict.fromkeys(row["corner"] for row in rows):
+        reads = [row for row in rows if row["corner"] == corner and SEARCHES[row["key"]][0] == "timing_read"]
+        first = {}
+        for row in reads:
+            first[row["key"]] = min(first.get(row["key"], 1e9), float(row["skew_ns"]))
+        early = [row for row in reads if row["outcome"] == "NEW" and row["access_ns"] and
+                 float(row["skew_ns"]) <= first[row["key"]] + 1e-9]
+        clean = [row for row in reads if row["outcome"] in ("NEW", "OLD") and row["retain10_ns"]]
+        access = max((float(row["access_ns"]) for row in early), default=None)
+        r10 = min((float(row["retain10_ns"]) for row in clean), default=None)
+        r50 = min((float(row["retain50_ns"]) for row in clean), default=None)
+        lines.append(",".join(str(x) for x in (corner, access and round(access, 3), len(early), r10 and round(r10, 3),
+                                                r50 and round(r50, 3), len(clean))))
+    (data_dir / "rd_timing.csv").write_text("\n".join(lines) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corners", default="ss,ff")
@@ -266,8 +292,13 @@ def main(argv=None):
                         help="a first bracket (ns at the sources) in place of the search's own")
     parser.add_argument("--stop-at", help="UTC HH:MM after which no run starts; searches end where they stand")
     parser.add_argument("--out", default="build/timing")
+    parser.add_argument("--summarise", metavar="RUN", help="only write doc/data/timing.csv and rd_timing.csv from "
+                        "OUT's tables, their first line naming RUN")
     args = parser.parse_args(argv)
     out = pathlib.Path(args.out)
+    if args.summarise:
+        summarise(out, args.summarise, "doc/data")
+        return 0
     out.mkdir(parents=True, exist_ok=True)
     runner = Runner(out, args.jobs)
     work = [(key, corner) for key in args.only.split(",") for corner in args.corners.split(",")]

@@ -97,3 +97,28 @@ def test_read_waves_access_and_retain():
     assert abs(access - (16.15e-9 - edge) * 1e9) < 0.002
     assert abs(r10 - (16.07e-9 - edge) * 1e9) < 0.002
     assert abs(r50 - (16.15e-9 - edge) * 1e9) < 0.002
+
+
+def test_search_stops_where_it_stands():
+    calls = []
+    inner = oracle(-0.137, -0.137, calls)
+
+    def probe(skew):
+        return ("STOP", None) if len(calls) >= 4 else inner(skew)
+    new, old, setup_left, hold_left = timing.search(probe, -1.0, 1.0, 0.02)
+    # brackets at -1 and +1, then 0 (OLD) and -0.5 (NEW): the interval left is 0.5 ns on each side
+    assert new["skew_ns"] == -0.5 and old["skew_ns"] == 0.0
+    assert setup_left == hold_left == 0.5
+
+
+def test_summarise_takes_access_from_the_earliest_run_and_the_least_clean_retain(tmp_path):
+    import shutil
+    for name in ("runs.csv", "timing.csv"):
+        shutil.copy(CASES / name, tmp_path / name)
+    timing.summarise(tmp_path, "the run", tmp_path)
+    lines = (tmp_path / "rd_timing.csv").read_text().splitlines()
+    assert lines[0] == "# the run"
+    # access: the two runs at each search's earliest skew (1.10, 1.20), not the later RA2 run (1.60);
+    # retain: the least over the NEW and OLD runs (0.85 at 10 %, 0.91 at 50 %), not the BAD run's 0.40
+    assert lines[2] == "ff,1.2,2,0.85,0.91,4"
+    assert (tmp_path / "timing.csv").read_text().startswith("# the run\nkey,pin,corner")

@@ -1,0 +1,185 @@
+# Theta-port datasheet
+
+A 16-word by 16-bit register file for SKY130 (`sky130_fd_pr` devices, `sky130_fd_sc_hd` logic): one write
+port and one read port in the same cycle, 10 ns at 1.8 V (the specification; 5 ns a stretch row), 8T cells
+whose decoupled two-transistor read stack senses the stored node without loading it, so that a read cannot
+disturb a cell while a neighbouring DSP core bounces the shared rails. Supply 1.62 to 1.98 V, -40 to 85 C;
+margins are untrimmed. Write address, word and enable are registered at the CLK rise; read address and enable
+are held by latches open while CLK is low, so the read address is decoded before the CLK rise; a read
+evaluates while CLK is high, a write happens while CLK is low (the plan, sections Interface and cycle, and
+Blocks).
+
+Every figure below names the run that made it. "The sign-off run" is the one of the README's Results: CI of
+commit bbfb829 (`bash .ci/run` on a clean clone with an empty HOME, held to 2 cores, nothing else running,
+2026-12-26 14:26 to 16:17 UTC), whose verdict was SIGNOFF OPEN, exit 0 (not signed off): every row met but
+`model_access` (the error model is not built yet), both planted faults caught. Every bench that instantiates
+the macro simulates the drawn core's extraction (Magic, capacitance only, couplings under 0.1 fF moved to
+ground) and the undrawn periphery (logic, decoders, write drivers) from its schematics with estimated wire
+loads; every such bench applies the specification's bounce (VDD down and VSS up by 150 mV over 1 ns from
+each CLK rise, back over 1 ns after CLK fall) to the macro and to the kit buffers that drive its inputs.
+
+## Pins
+
+| pin | direction | level | load (kit Liberty, tt 1.8 V, not simulated) | meaning |
+|---|---|---|---|---|
+| CLK | in | CMOS, VSS to VDD | 35.1 fF: clkbuf_4 2.1, clkbuf_16 7.4, nor2_8 17.0, two and2_4 2.3 each, wire 4.0 (estimated) | one clock, 50 % duty; 10 ns cycle (5 ns stretch) |
+| WE | in | CMOS | 1.7 fF (dfxtp_1 D) | write enable, registered at CLK rise |
+| WA[3:0] | in | CMOS | 1.7 fF each (dfxtp_1 D) | write address, registered at CLK rise |
+| WD[15:0] | in | CMOS | 1.7 fF each (dfxtp_1 D) | write word, registered at CLK rise |
+| RE | in | CMOS | 1.8 fF (dlxtp_1 D) | read enable, latched while CLK is low |
+| RA[3:0] | in | CMOS | 1.8 fF each (dlxtp_1 D) | read address, latched while CLK is low |
+| RD[15:0] | out | CMOS | rated for 20 fF each (every bench loads each pin with 20 fF) | read word; holds its word with RE low |
+| VDD, VSS | supply | 1.62 to 1.98 V | standby 0.114 uA at ff 1.98 V 85 C; 0.938 mW at 100 MHz, tt | the macro, its logic and (in the benches) its input drivers |
+
+Input levels: every bench drives every input from a kit buffer (`sky130_fd_sc_hd__buf_2`, CLK a `clkbuf_4`)
+on the macro's own bounced rails: full-swing CMOS. No other input level, slope or drive was simulated.
+Input loads are the kit Liberty's pin capacitances of the cells each pin reaches (`tt_025C_1v80`), plus the
+estimated CLK wire of `cells/theta_port.spice`; they were not simulated.
+
+## The cycle
+
+```
+               edge n (CLK rise)                     CLK fall                       edge n+1
+CLK       _____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________________/‾‾‾‾‾‾‾
+WE,WA,WD  ==X==|<-- setup | hold -->|===========================================X==|===== (edge n+1's)
+               registered at the rise; WAQ, WDQ, WE_Q hold through the low phase
+RE,RA     ==X==|<-- setup | hold -->|======== held ======|   latches open again (t_d after CLK fall)
+PRE_B     ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________/‾‾‾‾‾‾‾‾
+                precharge off                                 precharge (RBL high)
+RWL[RA]   ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________________
+               read evaluation (RE high): RBL falls where the cell holds 1
+RD        ====old word========X===== word of edge n (valid by t_access) =========================X===
+               |<-- t_access (max) -->|                         |<-- t_retain (min) after edge n+1
+WWL[WA]   ______________________________________________________/‾‾‾‾‾‾‾‾\____________________
+                                                   write pulse in the low phase (WE_Q high)
+WBL/WBLB  =================================================X== driven from WDQ ==X== released after WWL < 10 %
+```
+
+- Read: at the CLK rise, PRE_B rises, then RWL[RA] opens if RE; a cell storing 1 pulls its read bitline down
+  and its sense output rises; the RD stage takes the sense output only in an enabled read, once the replica
+  read column has resolved, so RD moves only when its bit does (the design review, DR10). With RE low RD holds
+  its word. RD is valid at most 4.0 ns after the CLK rise (the specification).
+- Write: while CLK is low, WWL[WA] pulses if WE; the drivers hold WBL/WBLB until that word line is below 10 %
+  of VDD (DR2).
+- The same address read and written in one cycle: the read returns the old word; the next cycle reads the new.
+- Clock stopped low: read bitlines precharged, every word line off: standby.
+
+## Pin timing
+
+MEASURED_TIMING
+
+## Every row: limit, worst figure, corner and run
+
+All figures from the sign-off run (above) unless the row says otherwise; the worst over every corner and
+temperature the row holds (corner ss 1.62 V -40 C, ff 1.98 V 85 C, sf 1.62 V -40 C, fs 1.98 V 85 C, tt 1.8
+V 27 C; "temp" where the row runs at -40 and 85 C).
+
+### The specification's binding rows
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| The pattern reads back correctly at every corner, bounce, extracted: bits wrong | 0 | 0 of 560 checked | every corner, -40 and 85 C (11 runs) | met |
+| Read access, CLK to valid RD, SS 1.62 V, worst temperature, bounce, extracted | at most 4.0 ns | 3.574 ns | ss -40 C (2.851 ns at 85 C) | met |
+| Hold SNM, mean - 4 sigma over 30 seeds, 1.62 V, worst corner and temperature (schematic) | at least 200 mV | 485.9 mV (lowest mean 537.0 mV at sf -40 C, largest sigma 12.76 mV at sf 85 C) | sf | met |
+| Write trip, mean - 4 sigma over 30 seeds, 1.62 V, worst corner and temperature (schematic) | at least 200 mV | 384.9 mV (lowest mean 511.4 mV at fs -40 C, largest sigma 31.63 mV at fs 85 C) | fs | met |
+| Held-high RBL above the sense trip at the end of evaluation, 15 leaking stacks, FF 1.98 V 85 C, bounce, extracted | at least 150 mV | 807.3 mV | ff | met |
+| Standby current, clock stopped, bitlines precharged, logic included, FF 1.98 V 85 C | at most 15 uA | 0.114 uA | ff | met |
+| Average power, 100 MHz, a read and a write every cycle, logic included, typical | at most 1.0 mW | 0.938 mW | tt | met |
+| Model access within 10 % of the extracted macro | at most 10 % | not measured | - | open: the model is not built yet (see Model against transistors) |
+
+### Stretch rows
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| The pattern at 200 MHz (5 ns cycle), typical | 0 bits wrong | 0 | tt 27 C | met |
+| Standby current | at most 5 uA | 0.114 uA | ff | met |
+
+### The project's own rows
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| Pattern at the typical corner, bits wrong | 0 | 0 | tt -40 and 85 C | met |
+| Cells read back both as 0 and as 1 | at least 256 | 256 | every corner | met |
+| Cells seen to flip both ways (DR11) | at least 256 | 256 | every corner | met |
+| RD excursion in reads that return the bit read before (DR10) | at most 10 % | 1.06 % | sf -40 C | met |
+| PRE_B at 90 % before RWL at 10 % | at least 0.1 ns | 0.287 ns | ff -40 C | met |
+| RD latches closed before PRE_B falls | at least 0.1 ns | 0.235 ns | ff -40 C | met |
+| RWL below 10 % before WWL opens | at least 0.1 ns | 0.606 ns | ff -40 C | met |
+| WWL below 10 % before the drivers release (DR2) | at least 0.1 ns | 0.335 ns | ff -40 C | met |
+| WWL below 10 % before new write inputs leave the flops | at least 0.1 ns | 1.697 ns | ss -40 C | met |
+| RWL and RD latches closed before the read latches pass a new RA or RE | at least 0.1 ns | 0.325 ns | ff -40 C | met |
+| Decode: cycles with a wrong word line or word (DR5) | 0 | 0 | tt | met |
+| Decode: WWL below 10 % before the bitline leaves 10 % (DR2) | at least 0.1 ns | 0.702 ns | tt | met |
+| Held-high RBL above trip over the whole evaluation (DR9) | at least 150 mV | 806.9 mV | ff | met |
+| Highest word line before the first CLK rise, decode / rbl_hold / standby / power (DR12) | at most 10 % | 0.0082 / 0.0012 / 0.0024 / 0.0093 % | tt / ff / ff / tt | met |
+| The drawn core alone: RWL at 90 % to RD at 50 %, slowest column, extracted (`signoff/rf_core.toml`) | at most 1.4 ns | 0.654 ns | ss | met (that configuration: SIGNOFF PASS, with drc, lvs, pex) |
+| Planted fault DR2 (drivers released with WEN) caught by decode_release | fails | -0.311 ns | tt | caught |
+| Planted fault DR5 (WWL alias) caught by decode_errors | fails | 2 cycles | tt | caught |
+| CI on 2 cores (the project's budget) | at most 95 min | 111 min | the sign-off run | open (`run_time` in the pending list) |
+
+Core area (not a row): 5,407.4 um2, 50.29 x 107.4 um (the sign-off's `rf_core.area_um2`).
+
+## Curves
+
+### Read access against corner and temperature
+
+![Read access against corner and temperature](access.png)
+
+From `doc/data/access.csv` (`scripts/plot_access.py`): the pattern bench's access at every corner of the
+sign-off run (the figure its post script prints: CLK at 50 % to the last 50 % crossing of an RD pin into its
+value, worst over the pattern's reads, bounce on). The slow-NMOS corners carry the read path: ss -40 C
+3.574 ns, sf -40 C 3.235 ns; every fast-NMOS corner is under 1.4 ns. Cold is slower at ss and sf (the read
+stack's NMOS at -40 C under the bounced 1.32 V), while tt, ff and fs barely move with temperature.
+
+### Hold butterfly at the worst hold corner
+
+![Hold butterfly, sf, 1.62 V, -40 C, 30 samples](butterfly.png)
+
+`signoff sim signoff/theta_port.toml cell_hold --corner sf --at vdd=1.62 --at temp=-40` (the row's 30
+mismatch samples; sf -40 C has the lowest mean in the sign-off run), on the commit before the datasheet
+(0e65d64), 2026-12-26 17:38 UTC: SNM mean 537.0 mV, sigma 11.7 mV over these 30 samples, lowest 507.5 mV (the
+sample in red). The mean equals the sign-off run's at that corner; the sign-off's sigma row takes its largest
+sigma, 12.76 mV, at sf 85 C. Plotted from `doc/data/butterfly.csv` (`scripts/plot_butterfly.py`).
+
+### Write-trip spread
+
+![Write trip over 30 samples, fs, 1.62 V, -40 C](write_trip.png)
+
+`signoff sim signoff/theta_port.toml cell_write --corner fs --at vdd=1.62 --at temp=-40 --samples 30` (fs -40
+C has the lowest write-trip mean in the sign-off run; the brief for this datasheet named sf -40 C, whose mean
+is 700.9 mV), on the commit before the datasheet (0e65d64), 2026-12-26 17:38 UTC: mean 511.4 mV, sigma 30.6 mV,
+mean - 4 sigma 389 mV, every sample above 443 mV. Plotted from `doc/data/write_trip.csv`
+(`scripts/plot_write_trip.py`).
+
+### Held-high read bitline under bounce
+
+![Held-high RBL against the sense trip, ff](rbl_hold.png)
+
+`signoff sim signoff/theta_port.toml rbl_hold --corner ff` (1.98 V, 85 C; column's other 15 rows store 1, the
+read row 0), on the commit before the datasheet (0e65d64), 2026-12-26 17:38 UTC: margin at the end of
+evaluation 807.3 mV (the worse of the two bounce timings), least over the evaluation window 806.9 mV, as in the
+sign-off run. The plot shows the lowest of the 16 read bitlines and the sense trip point (replica columns at
+three rail offsets, interpolated along the bounced rails) for both bounce timings. From
+`doc/data/rbl_hold.csv` (`scripts/plot_rbl_hold.py`).
+
+### Layout of the core
+
+![The drawn core](rf_core.png)
+
+The drawn core, 16 x 16 cells with the read row and the replica column (`layout/`, `make layout`; the plot is
+`scripts/plot_layout.py`'s).
+
+## Model against transistors
+
+Not here yet. The error model (read-bitline droop, access time and bit-error probability against bounce,
+temperature and mismatch; `make model CORNER=tt`) and its `model` bench, which checks the model's access
+against short reads of the extracted macro, are another part of this work. Its row, `model_access` (within 10 %
+at every corner), stands open in the pending list until then.
+
+## How to rebuild
+
+- `make datasheet` redraws the four plots from `doc/data/`; each table's first line names its run, and each
+  plot script's `--from` rebuilds its table from a run folder (see the script's header).
+- `make timing` reruns the pin timing (about 200 macro transients of 1 to 2 minutes, three at a time by
+  default; `TIMING_JOBS`, `TIMING_CORNERS`); it is never part of `make test`, and `signoff run` does not run
+  its benches (no row names them).
