@@ -110,7 +110,8 @@ datasheet:
 TIMING_JOBS ?= 3
 TIMING_CORNERS ?= ss,ff
 timing: extract
-	$(PYTHON) scripts/timing.py --corners $(TIMING_CORNERS) --jobs $(TIMING_JOBS) --out build/timing
+	$(PYTHON) scripts/timing.py --corners $(TIMING_CORNERS) --jobs $(TIMING_JOBS) --out build/timing \
+	  $(foreach k,ra0_rise ra0_fall ra2_rise ra2_fall re_rise re_fall,--bracket $(k):ff=-1.28,0.64)
 
 # Generated views, written where they are committed.
 netlists:

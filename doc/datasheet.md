@@ -66,7 +66,72 @@ WBL/WBLB  =================================================X== driven from WDQ =
 
 ## Pin timing
 
-MEASURED_TIMING
+Run: `python3 scripts/timing.py --corners ss,ff --jobs 3` (the searches `make timing` runs; first brackets at
+the sources -0.64 to +0.64 ns for the write inputs, -2.56 to +0.64 ns for the read inputs at ss and -1.28 to
++0.64 ns at ff), benches `timing_write` and `timing_read` on the extracted core with bounce, at ss (1.62 V, -40 C)
+and ff (1.98 V, 85 C), on this branch (the benches of commit e987401), 2026-12-26 17:45 to 19:24 UTC, three
+runs at a time: 273 runs, 26 searches, every one finished. Tables: `doc/data/timing.csv` and
+`doc/data/rd_timing.csv`, each naming that run in its first line.
+
+Conventions. Times are at the macro's pins: the input's 50 % crossing against the CLK pin's rising 50 % crossing,
+both after the kit buffers that drive them. **Setup** is the latest change before the CLK rise that is still taken
+(negative: the input may change that long after the rise). **Hold** is the earliest change after the rise that
+leaves the cycle as if the input had not moved (negative: it may change that long before the rise). An input must
+be stable from `setup` before to `hold` after the rise. A write input is taken when the word read back in the next
+cycles is the one the new level writes (row and word); a read input when RD holds the right word both at 4.0 ns
+after the CLK rise (the access limit, so a read input's setup includes the decode that must finish by then) and
+before CLK falls. Each figure is from the last passing run on its side, within 10 to 20 ps of a run that failed
+(the bisection stops at 20 ps; `setup_left_ns`, `hold_left_ns` in the table).
+
+| input | edge | setup, ss (ns) | hold, ss (ns) | setup, ff (ns) | hold, ff (ns) | runs (ss, ff) |
+|---|---|---|---|---|---|---|
+| WE | rising | -0.232 | 0.243 | -0.071 | 0.092 | 9, 8 |
+| WE | falling | -0.128 | 0.146 | -0.051 | 0.071 | 9, 8 |
+| WA0 | rising | -0.253 | 0.264 | -0.071 | 0.092 | 9, 8 |
+| WA0 | falling | -0.100 | 0.117 | -0.071 | 0.080 | 8, 9 |
+| WA2 | rising | -0.253 | 0.264 | -0.071 | 0.092 | 9, 8 |
+| WA2 | falling | -0.099 | 0.117 | -0.071 | 0.080 | 8, 9 |
+| WD[15:0], all 16 at once | even bits rising, odd falling | -0.005 | 0.264 | -0.030 | 0.092 | 13, 9 |
+| RE | rising | 0.293 | -0.033 | -0.015 | 0.032 | 14, 9 |
+| RE | falling | -0.282 | 0.298 | -0.096 | 0.112 | 10, 9 |
+| RA0 | rising | 0.306 | -0.022 | 0.075 | 0.031 | 14, 12 |
+| RA0 | falling | 0.129 | 0.281 | -0.095 | 0.111 | 15, 9 |
+| RA2 | rising | 0.655 | -0.022 | 0.378 | 0.031 | 16, 13 |
+| RA2 | falling | 0.168 | 0.284 | 0.164 | 0.112 | 15, 13 |
+| **all inputs (worst)** | | **0.655** (RA2 rising) | **0.298** (RE falling) | **0.378** (RA2 rising) | **0.112** (RE, RA2 falling) | |
+
+What the table shows:
+- Write inputs (WE, WA, WD: `dfxtp_1` flops clocked 0.29 ns after CLK through `clkbuf_16`): the window is sharp
+  (setup plus hold 10 to 20 ps, the bisection's step) and lies after the CLK pin's rise: a write input must not
+  change from the rise to 0.26 ns after it at ss, 0.09 ns at ff, and may change at any time outside that. WD with
+  all 16 bits moving at once is 0.1 ns worse in setup at ss than a lone WA0 falling: in its failing runs the
+  rising (even) bits took the new word and the falling (odd) bits the old one (RD 0xFFFF), so falling WD bits
+  set its setup and rising ones its hold.
+- Read inputs (RE, RA: `dlxtp_1` latches open while CLK is low): RA2 needs the most setup, 0.655 ns at ss, as
+  expected from the decoder: RA2 and RA3 go to the predecoder without the enable, whose lines (PY0 the most
+  loaded: 18 fF of wire) must settle before REN opens the word line, while RA0 and RA1 enter the NAND3s
+  that REN itself gates. Hold is set by the latches closing at the CLK rise; a falling RE or RA is held about
+  0.3 ns longer than a rising one at ss (0.281 to 0.298 ns against -0.022 to -0.033). Between setup and hold a
+  read is not merely late: runs there read both rows at once (RD 0xFFFF) or left bits set (0x55FF), or had RD
+  not valid at 4.0 ns.
+- Covered: WE, WA0 and WA2, RE, RA0 and RA2, each both ways, and the whole WD bus at once (WD0 and every even bit
+  rising, WD15 and every odd bit falling), at ss and ff. Not measured: WA1, WA3, RA1, RA3 alone (by the decoder's
+  structure RA1 behaves as RA0 and RA3 as RA2; all four WA flops are the same cell with no wire of their own),
+  each WD bit alone and each WD bit in the other direction, the corners tt, sf and fs, other supplies and
+  temperatures, input slopes other than the kit buffers', and the 5 ns cycle.
+
+RD:
+
+| figure | value | corner | from |
+|---|---|---|---|
+| access, CLK rise to the last 50 % crossing of a changing RD bit | 3.577 ns | ss 1.62 V -40 C | the 5 read searches' earliest runs (input settled long before the edge); the sign-off run's `read_access`: 3.574 ns |
+| access, the same | 1.101 ns | ff 1.98 V 85 C | as above; the sign-off run's pattern at ff 85 C: 1.103 ns |
+| retain: the word of the last read stays within 10 % of its swing after the CLK rise that starts the next evaluation | at least 0.830 ns (0.887 ns to 50 %) | ff 1.98 V 85 C | the least over the 38 read runs at ff with a clean outcome |
+| retain, the same | at least 2.733 ns (2.919 ns to 50 %) | ss 1.62 V -40 C | 39 read runs |
+
+A flop that samples RD on the macro's CLK rise needs a hold time under 0.83 ns at ff, and its setup the 4.0 ns
+access. With RE low RD holds its word indefinitely; a bit that does not change does not move by more than 1.06 %
+of its swing in any read (the sign-off run's `rd_dip`, DR10).
 
 ## Every row: limit, worst figure, corner and run
 

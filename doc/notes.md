@@ -713,3 +713,53 @@ kept.
   (xfail, not strict): cycle 18 writes row 15, which was read in cycle 16, not in cycle 17, the RE-low
   cycle (DR3), which reads no row. The property that the pattern keeps, the row written is the row of the
   last enabled read, is tested by `test_each_read_while_the_row_last_read_is_written` and passes.
+
+## The datasheet's benches
+
+The pin timing of the datasheet (setup and hold at CLK, RD's access and retain) comes from two characterisation
+benches, `timing_write` and `timing_read`, and a driver, `scripts/timing.py` (`make timing`). No sign-off row
+names them, and `signoff run` runs no bench that no row names: its spec check lists such benches in a note, "not
+run, as no row uses them" (read in the sign-off's source, its spec check's account of what was left out; no
+whole sign-off was run to see it). So they stand in `signoff/theta_port.toml` without a row, and CI spends no
+time on them. Each run starts from the operating point with the cells and the write-enable flop held, as
+`decode` does (DR12), and is two or three cycles: the write or read whose input moves against CLK at its edge,
+then one or two reads that decide (the write bench), or a read of row 15 first so that RD holds a word unlike
+both outcomes (the read bench). A run is NEW (the input's new level taken), OLD (its old one) or BAD (a word
+that is neither; a read must also be right at 4.0 ns after the CLK pin's rise). The driver bisects the skew
+between a NEW and an OLD end, splits the interval into a setup and a hold search at the first BAD run, and
+stops at 20 ps; setup and hold are quoted at the pins from the last passing run on each side.
+
+Failures met while building them (each fixed before the runs of the datasheet):
+- **The transient ran twice.** `signoff sim signoff/theta_port.toml timing_write --corner ss --at skew_ns=-2
+  --at case=2 --at dir=1` (2026-12-26 17:39 UTC) logged two analyses, 64 s and then 134 s in all: with `.meas`
+  lines in the deck and a `.control` section that runs, ngspice in batch mode runs the transient again after
+  the control section (seen again on a three-line RC deck by hand: four "Doing analysis"/"Measurements" lines
+  with the `.meas`, one without). Fix: the measures are `meas` commands inside `.control`, fed by `.csparam`
+  (as `cell_write` does); one analysis a run since.
+- **A comparison in braces on a B-source line gave 0.** The read bench's probe of the moving pin,
+  `Bmv mv 0 V={case==1}*v(re) + ...`, stayed at 0 V, so the measure of its crossing found nothing (`signoff sim
+  ... timing_read --corner ss --at skew_ns=-2 --at case=3 --at dir=1`, 17:40 UTC). On a three-line deck by hand,
+  `V={case==3}*v(a)` and `V={case==3?1:0}*v(a)` both gave 0 with case = 3, while `.param m3={case==3?1:0}` and
+  `V={m3}*v(a)` gave v(a). Fix: the selectors are parameters; the same for `{(rb==1)*vdd}` in a PWL.
+- **"the deck never uses {dir}".** The sign-off's check that a deck uses each parameter that `--at` sets reads
+  `.param` lines up to the first blank after `=`, so `{case==1 ? 1-dir : 1}` hid `dir`. Fix: no blanks inside
+  such expressions.
+
+Runs: `python3 scripts/timing.py --corners ss,ff --jobs 3 --stop-at 19:33 --bracket ...` (the searches of `make timing`) (first brackets at
+the sources: write inputs -0.64 to +0.64 ns, read inputs -2.56 to +0.64 ns, -1.28 to +0.64 at ff), on this
+branch, 2026-12-26 17:45 to 19:24 UTC, three runs at a time beside other runs on the machine: 273 runs (124 write,
+149 read), a write run 48 to 105 s (mean 69 s) and a read run 49 to 89 s (mean 57 s), each ngspice about 2.9
+GB; all 26 searches (13 input edges at ss and ff) finished within 20 ps, none cut by the stop time.
+Figures and what they show are in the datasheet, section Pin timing. Findings worth a designer's eye:
+- The write flops' window is sharp (setup plus hold 10 to 20 ps, the bisection's step) and sits after the CLK
+  pin's rise (about 0.25 ns at ss -40 C, 0.08 ns at ff 85 C): the flop clock comes 0.29 ns after CLK through
+  `clkbuf_16`. An input must not change for about 0.26 ns after the CLK rise at ss.
+- The read latches hold a falling RA or RE about 0.3 ns longer than a rising one at ss -40 C (RA0: hold 0.281
+  ns falling, -0.022 ns rising; RE: 0.298 and -0.033). A reading not checked by any run: LG falls slowly at the
+  bounced supply, and the latch's NMOS pass device, which passes a 0, turns off later than its PMOS. The
+  pattern's read inputs change 0.5 ns after the edge at their sources; with these benches' buffers a falling
+  input reaches the pin about 0.04 ns earlier against CLK than at the source (RA0 at ss: 0.340 ns at the
+  source, 0.298 ns at the pins), so about 0.15 ns of margin, if the pattern's buffers are the same (not
+  checked here).
+- Between a read input's setup and hold the read is not merely late: RD showed 0xFFFF (both rows read at once)
+  or 0x55FF (bits that should clear did not) at 4.5 ns.
