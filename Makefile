@@ -8,6 +8,7 @@
 #                                          term beside the macro's step (the `model` bench; it judges nothing)
 #   make logic                             the logic's own bench (RTL and netlist against a reference)
 #   make flow                              the logic through OpenROAD to GDS: timing, DRC, LVS
+#   make datasheet                         the datasheet's plots from doc/data/ (make timing: its pin timing runs)
 #   make netlists                          regenerate every generated view in place
 #   make test                              pytest, rebuild-and-compare, the layout, and both sign-off runs
 SHELL := /bin/bash
@@ -38,7 +39,7 @@ JOBS ?= $(shell n=$$(nproc); m=$$(awk '/MemAvailable/ {print int($$2 / 3500000)}
 SCHEMATICS := $(wildcard cells/rf_*.sch)
 REBUILT := build/rebuilt
 
-.PHONY: sim mc gds extract layout pex-pattern model logic flow netlists rebuilt test pytest signoff signoff-core install
+.PHONY: sim mc gds extract layout pex-pattern model logic flow datasheet timing netlists rebuilt test pytest signoff signoff-core install
 
 # `make sim` simulates what is signed off (the design review, DR13): rf_core from its extraction (`make extract`
 # builds it anew, about 11 s), the periphery from its schematics with their estimated wires. SCHEMATIC=1 runs the
@@ -110,6 +111,23 @@ logic:
 # its netlist with cells/rf_logic.spice (flow/run.sh; the logic_flow bench). About a minute on 2 cores.
 flow:
 	NUM_CORES=2 flow/run.sh build/flow
+
+# The datasheet's plots (doc/*.png, doc/datasheet.md) from the small tables in doc/data/, each of whose first line
+# names the run that made it; each script's --from rebuilds its table from a run folder (see its header).
+datasheet:
+	$(PYTHON) scripts/plot_access.py
+	$(PYTHON) scripts/plot_butterfly.py
+	$(PYTHON) scripts/plot_write_trip.py
+	$(PYTHON) scripts/plot_rbl_hold.py
+
+# The datasheet's pin timing (setup and hold at CLK, RD's access and retain): scripts/timing.py bisects the
+# timing_write and timing_read benches through `signoff sim` at ss and ff, TIMING_JOBS macro transients at a time
+# (each about 3 GB; about 200 runs of 1.5 to 2.5 minutes). Only when asked: never part of `make test`.
+TIMING_JOBS ?= 3
+TIMING_CORNERS ?= ss,ff
+timing: extract
+	$(PYTHON) scripts/timing.py --corners $(TIMING_CORNERS) --jobs $(TIMING_JOBS) --out build/timing \
+	  $(foreach k,ra0_rise ra0_fall ra2_rise ra2_fall re_rise re_fall,--bracket $(k):ff=-1.28,0.64)
 
 # Generated views, written where they are committed.
 netlists:

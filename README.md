@@ -174,4 +174,4 @@ judges every row of the specification. Only the last line `SIGNOFF PASS` of `sig
 | `layout/` | the core in Magic Tcl (`rf_core.tcl` and one file a block) |
 | `signoff/` | the sign-off configurations (`theta_port.toml`, the macro on the extracted core; `rf_core.toml`, the drawn core alone), the locked limits (a copy) and the pending list |
 | `tests/` | pytest; `tests/cases/` the project's own test inputs; `tests/faults/` the planted faults (patches) |
-| `doc/` | `notes.md` (design failures, run times), `review.md` (the design reviews' findings and their tests), `design_review.rst` (cases of the second review of the plan) |
+| `doc/` | `datasheet.md` (pins, cycle, pin timing, every row, the main curves, the model against transistors) with its plots and their tables (`doc/data/`), `notes.md` (design failures, run times), `review.md` (the design reviews' findings and their tests), `design_review.rst` (cases of the second review of the plan) |
