@@ -7,11 +7,13 @@ its first line names the run. `--from SPEC_DIR --run TEXT` rebuilds the table fr
 Usage: python3 scripts/plot_access.py [--from SPEC_DIR --run TEXT] [--data doc/data/access.csv] [--out doc/access.png]
 """
 
-import argparse
 import csv
 import pathlib
 import re
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import plot_common  # noqa: E402
 
 CORNERS = {"tt": 1.8, "ss": 1.62, "ff": 1.98, "sf": 1.62, "fs": 1.98}
 FIELDS = ["corner", "vdd", "temp", "tck_ns", "access_ns", "access_one_ns", "access_zero_ns"]
@@ -69,16 +71,8 @@ def plot(rows, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--from", dest="source")
-    parser.add_argument("--run", default="")
-    parser.add_argument("--data", default="doc/data/access.csv")
-    parser.add_argument("--out", default="doc/access.png")
-    args = parser.parse_args(argv)
-    if args.source:
-        rebuild(args.source, args.run, args.data)
-    plot(load(args.data), args.out)
-    return 0
+    return plot_common.main(argv, __doc__, "access", rebuild,
+                            lambda data, out: plot(load(data), out))
 
 
 if __name__ == "__main__":

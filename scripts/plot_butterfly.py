@@ -7,10 +7,12 @@ Usage: python3 scripts/plot_butterfly.py [--from SPEC_DIR --run TEXT] [--data do
                                          [--out doc/butterfly.png]
 """
 
-import argparse
 import pathlib
 import re
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import plot_common  # noqa: E402
 
 import numpy as np
 
@@ -70,17 +72,9 @@ def plot(sweep, curves, snms, out, title):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--from", dest="source")
-    parser.add_argument("--run", default="")
-    parser.add_argument("--data", default="doc/data/butterfly.csv")
-    parser.add_argument("--out", default="doc/butterfly.png")
-    parser.add_argument("--title", default="Hold butterfly, sf, 1.62 V, -40 C, 30 mismatch samples")
-    args = parser.parse_args(argv)
-    if args.source:
-        rebuild(args.source, args.run, args.data)
-    plot(*load(args.data), args.out, args.title)
-    return 0
+    return plot_common.main(argv, __doc__, "butterfly", rebuild,
+                            lambda data, out, title: plot(*load(data), out, title),
+                            title="Hold butterfly, sf, 1.62 V, -40 C, 30 mismatch samples")
 
 
 if __name__ == "__main__":

@@ -9,9 +9,11 @@ Usage: python3 scripts/plot_rbl_hold.py [--from RUN_FOLDER --run TEXT] [--data d
                                         [--out doc/rbl_hold.png]
 """
 
-import argparse
 import pathlib
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import plot_common  # noqa: E402
 
 import numpy as np
 
@@ -87,16 +89,8 @@ def plot(columns, half, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--from", dest="source")
-    parser.add_argument("--run", default="")
-    parser.add_argument("--data", default="doc/data/rbl_hold.csv")
-    parser.add_argument("--out", default="doc/rbl_hold.png")
-    args = parser.parse_args(argv)
-    if args.source:
-        rebuild(args.source, args.run, args.data)
-    plot(*load(args.data), args.out)
-    return 0
+    return plot_common.main(argv, __doc__, "rbl_hold", rebuild,
+                            lambda data, out: plot(*load(data), out))
 
 
 if __name__ == "__main__":
