@@ -41,55 +41,66 @@ against Magic's whole extraction the pattern at ss -40 C moved access by 2 ps an
 less: doc/notes.md, Run times), and the undrawn periphery with its estimated wire loads. The table's
 status words are the sign-off's own: it says "on the schematic" because the periphery (logic, decoders,
 drivers) is not drawn and runs from its schematics, while rf_core runs from its extraction; `cell_hold`
-and `cell_write` judge the cell's schematic, as the specification asks. The column "First cut" gives the figure of the sign-off run of commit b599ae2 (CI of
-2026-12-25 20:01 UTC), which judged the schematic with estimated core loads and no periphery loads. The
-run's verdict: SIGNOFF OPEN, exit 0 (not signed off): spec 27 of 28 rows passed, the one open row
-(`model_access`: the model is not built yet) stands in `signoff/pending`; both planted faults caught (DR2:
-decode_release -0.311 ns; DR5: decode_errors 2 cycles), each faulted run's operating point converging
-directly (37 Newton iterations, as the clean run's); goals met.
+and `cell_write` judge the cell's schematic, as the specification asks. The logic's rows (its own bench and
+its OpenROAD flow) say "met": they simulate no corner of the macro.
 
 Run: `bash .ci/run` (which runs `make test`: pytest, the rebuilt views, the layout and its extraction,
 `signoff run -j 2 signoff/rf_core.toml` and `signoff run -j 2 signoff/theta_port.toml` with its two planted
-faults) on a clean clone of commit bbfb829 with an empty HOME, held to 2 cores (`taskset -c 0,1`), nothing
-else running on the machine, 2026-12-26 14:26 to 16:17 UTC: 6,673 s, 111 minutes in all (pytest, the build
-and the rf_core sign-off 5.2 minutes, spec 100.5, faults 5.6). That is over the 95 minutes the project
-allows itself on 2 cores, so that a host a fifth slower still fits CI's 120; it stands in `signoff/pending`
-(`run_time`, with where the time goes and the levers tried). Temperatures are the corner's own unless the
-row names -40 and 85 C. `signoff/rf_core.toml` in the same run: SIGNOFF PASS (drc, lvs, pex; `core_rwl_rd`
-0.654 ns at ss).
+faults) on a clean clone of commit 4508eb7 with an empty HOME, held to 2 cores (`taskset -c 0,1`), nothing
+else running on the machine, 2026-12-26 19:28 to 21:13 UTC: exit 0 in 6,278 s, 105 minutes in all (pytest,
+the build with the logic's flow, and the rf_core sign-off 5.2 minutes, spec 94.6, faults 4.9). The verdict:
+**SIGNOFF PASS** for `theta_port` (spec 38 of 38 rows, the goals, both planted faults caught: DR2
+decode_release -0.311 ns, DR5 decode_errors 2 cycles) and SIGNOFF PASS for `signoff/rf_core.toml` (drc, lvs,
+pex; `core_rwl_rd` 0.654 ns at ss). Only that last line signs off. Two of the project's own items stay open in
+`signoff/pending`, neither a row of the specification: `run_time` (CI on 2 cores takes 105 minutes against the
+95 the project allows itself, so that a host a fifth slower still fits CI's 120) and `pattern_start` (the
+pattern bench still starts with uic, DR12), each with its attempts. Every figure that the previous sign-off run
+(commit bbfb829, 2026-12-26 14:26 to 16:17 UTC) also made came out the same. Temperatures are the corner's own
+unless the row names -40 and 85 C. The datasheet ([doc/datasheet.md](doc/datasheet.md)) adds the pin timing
+and the main curves; the error model's terms are shown by `make model`.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | First cut (worst, where) |
-|---|---|---|---|---|---|---|---|---|
-| Bits read back wrong over the whole pattern, with supply and ground bounce | at most 0 | 0 | bits | tt temp=-40 | 0 | 0 | met on the schematic | 0 (tt temp=-40) |
-| Bits read back and compared: 16 address-unique words and their 16 inverses | at least 512 | 560 | bits | tt temp=-40 | 560 | 560 | met on the schematic | 560 (tt temp=-40) |
-| Read access, from the clock edge that starts evaluation to valid RD, worst over the pattern | at most 4 | 3.5738 | ns | ss temp=-40 | 2.8508 | 3.5738 | met on the schematic | 3.7145 (ss temp=-40) |
-| Hold SNM of the 8T cell, mean of 30 mismatch samples, at 1.62 V | at least 200 | 536.96 | mV | sf temp=-40 vdd=1.62, mean of 30 samples | 536.96 | 681.06 | met on the schematic | 536.96 (sf temp=-40 vdd=1.62, mean of 30 samples) |
-| Hold SNM sigma of 30 samples; no mean exceeds vdd/2 = 810 mV, so a larger sigma already fails the 4-sigma goal | at most 152 | 12.76 | mV | sf temp=85 vdd=1.62, sigma of 30 samples | 10.684 | 12.76 | met on the schematic | 12.76 (sf temp=85 vdd=1.62, sigma of 30 samples) |
-| Write trip of the 8T cell, mean of 30 mismatch samples, at 1.62 V | at least 200 | 511.44 | mV | fs temp=-40 vdd=1.62, mean of 30 samples | 511.44 | 722.02 | met on the schematic | 511.44 (fs temp=-40 vdd=1.62, mean of 30 samples) |
-| Write trip sigma of 30 samples; no trip exceeds vdd = 1620 mV, so a larger sigma already fails the 4-sigma goal | at most 355 | 31.634 | mV | fs temp=85 vdd=1.62, sigma of 30 samples | 30.101 | 31.634 | met on the schematic | 31.634 (fs temp=85 vdd=1.62, sigma of 30 samples) |
-| Held-high RBL above the sense trip point at the end of evaluation, 15 leaking read stacks, bounce | at least 150 | 807.3 | mV | ff | 807.3 | 807.3 | met on the schematic | 798.61 (ff) |
-| Supply current with the clock stopped and the bitlines precharged, logic included | at most 15 | 0.1144 | uA | ff | 0.1144 | 0.1144 | met on the schematic | 0.11851 (ff) |
-| Average power at 100 MHz, a read and a write every cycle, logic included | at most 1 | 0.93758 | mW | tt | 0.93758 | 0.93758 | met on the schematic | 0.89222 (tt) |
-| Model's read access time against the extracted macro at the same corner | at most 10 |  | % |  |  |  | not measured | not measured |
-| The pattern at 200 MHz (5 ns cycle) | at most 0 | 0 | bits | tt tck_ns=5 | 0 | 0 | met on the schematic (stretch) | 0 (tt tck_ns=5) |
-| Standby current, stretch target | at most 5 | 0.1144 | uA | ff | 0.1144 | 0.1144 | met on the schematic (stretch) | 0.11851 (ff) |
-| Bits read back wrong over the whole pattern at the typical corner, with bounce | at most 0 | 0 | bits | tt temp=-40 | 0 | 0 | met on the schematic | 0 (tt temp=-40) |
-| Cells read back both as 0 and as 1 by the pattern (second review, case 2) | at least 256 | 256 | cells | tt temp=-40 | 256 | 256 | met on the schematic | 256 (tt temp=-40) |
-| Cells seen to flip both ways: written with the other value, then read back as it, to 1 and to 0 (DR11) | at least 256 | 256 | cells | tt temp=-40 | 256 | 256 | met on the schematic | 256 (tt temp=-40) |
-| Largest RD excursion from its rail, in % of the swing, in reads that return the bit read before (DR10) | at most 10 | 1.0592 | % | sf temp=-40 | 0.39159 | 1.0592 | met on the schematic | 0.97676 (sf temp=-40) |
-| PRE_B at 90 % before the read RWL at 10 % | at least 0.1 | 0.28735 | ns | ff temp=-40 | 0.28735 | 1.1098 | met on the schematic | 0.40113 (ff temp=-40) |
-| RD latches closed (RLE below 10 %, the replica's clear enable RLEQB above 90 %) before PRE_B falls through 90 % | at least 0.1 | 0.23475 | ns | ff temp=-40 | 0.23475 | 0.6838 | met on the schematic | 0.18293 (ff temp=-40) |
-| RWL below 10 % before WWL opens past 10 % | at least 0.1 | 0.60633 | ns | ff temp=-40 | 0.60633 | 1.3857 | met on the schematic | 0.49616 (ff temp=-40) |
-| WWL below 10 % before the write drivers release their bitlines (WEND below 90 %), DR2 | at least 0.1 | 0.33546 | ns | ff temp=-40 | 0.33546 | 1.0257 | met on the schematic | 0.39336 (ff temp=-40) |
-| WWL below 10 % before a new write address, word or enable leaves the write flops | at least 0.1 | 1.697 | ns | ss temp=-40 | 1.697 | 3.3796 | met on the schematic | 1.8488 (ss temp=-40) |
-| RWL below 10 % and the RD latches closed (RLE, RLEQB) before the read latches pass a new RA or RE (second review, case 1) | at least 0.1 | 0.32478 | ns | ff temp=-40 | 0.32478 | 0.82204 | met on the schematic | 0.25916 (ff temp=-40) |
-| Cycles with a word line other than the addressed one open, or a word read back wrong (DR5) | at most 0 | 0 | cycles | tt | 0 | 0 | met on the schematic | 0 (tt) |
-| WWL below 10 % before the bitline driven low leaves 10 %, at the bitlines themselves (DR2) | at least 0.1 | 0.70182 | ns | tt | 0.70182 | 0.70182 | met on the schematic | 0.78639 (tt) |
-| Held-high RBL above the sense trip over the whole evaluation window, both bounce timings (DR9) | at least 150 | 806.85 | mV | ff | 806.85 | 806.85 | met on the schematic | 789.27 (ff) |
-| Highest WWL or RWL before the first CLK rise in the decode bench, in % of the supply (DR12) | at most 10 | 0.0082457 | % | tt | 0.0082457 | 0.0082457 | met on the schematic | no row then |
-| Highest WWL or RWL before the first CLK rise in the rbl_hold bench, in % of the supply (DR12) | at most 10 | 0.0011774 | % | ff | 0.0011774 | 0.0011774 | met on the schematic | no row then |
-| Highest WWL or RWL before the first CLK rise in the standby bench, in % of the supply (DR12) | at most 10 | 0.0024264 | % | ff | 0.0024264 | 0.0024264 | met on the schematic | no row then |
-| Highest WWL or RWL before the first CLK rise in the power bench, in % of the supply (DR12) | at most 10 | 0.0093098 | % | tt | 0.0093098 | 0.0093098 | met on the schematic | no row then |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Bits read back wrong over the whole pattern, with supply and ground bounce | at most 0 | 0 | bits | tt temp=-40 | 0 | 0 | met on the schematic |
+| Bits read back and compared: 16 address-unique words and their 16 inverses | at least 512 | 560 | bits | tt temp=-40 | 560 | 560 | met on the schematic |
+| Read access, from the clock edge that starts evaluation to valid RD, worst over the pattern | at most 4 | 3.5738 | ns | ss temp=-40 | 2.8508 | 3.5738 | met on the schematic |
+| Hold SNM of the 8T cell, mean of 30 mismatch samples, at 1.62 V | at least 200 | 536.96 | mV | sf temp=-40 vdd=1.62, mean of 30 samples | 536.96 | 681.06 | met on the schematic |
+| Hold SNM sigma of 30 samples; no mean exceeds vdd/2 = 810 mV, so a larger sigma already fails the 4-sigma goal | at most 152 | 12.76 | mV | sf temp=85 vdd=1.62, sigma of 30 samples | 10.684 | 12.76 | met on the schematic |
+| Write trip of the 8T cell, mean of 30 mismatch samples, at 1.62 V | at least 200 | 511.44 | mV | fs temp=-40 vdd=1.62, mean of 30 samples | 511.44 | 722.02 | met on the schematic |
+| Write trip sigma of 30 samples; no trip exceeds vdd = 1620 mV, so a larger sigma already fails the 4-sigma goal | at most 355 | 31.634 | mV | fs temp=85 vdd=1.62, sigma of 30 samples | 30.101 | 31.634 | met on the schematic |
+| Held-high RBL above the sense trip point at the end of evaluation, 15 leaking read stacks, bounce | at least 150 | 807.3 | mV | ff | 807.3 | 807.3 | met on the schematic |
+| Supply current with the clock stopped and the bitlines precharged, logic included | at most 15 | 0.1144 | uA | ff | 0.1144 | 0.1144 | met on the schematic |
+| Average power at 100 MHz, a read and a write every cycle, logic included | at most 1 | 0.93758 | mW | tt | 0.93758 | 0.93758 | met on the schematic |
+| Model's read access time against the extracted macro at the same corner | at most 10 | 3.9781 | % | ff | 1.4327 | 3.9781 | met on the schematic |
+| The pattern at 200 MHz (5 ns cycle) | at most 0 | 0 | bits | tt tck_ns=5 | 0 | 0 | met on the schematic (stretch) |
+| Standby current, stretch target | at most 5 | 0.1144 | uA | ff | 0.1144 | 0.1144 | met on the schematic (stretch) |
+| Bits read back wrong over the whole pattern at the typical corner, with bounce | at most 0 | 0 | bits | tt temp=-40 | 0 | 0 | met on the schematic |
+| Cells read back both as 0 and as 1 by the pattern (second review, case 2) | at least 256 | 256 | cells | tt temp=-40 | 256 | 256 | met on the schematic |
+| Cells seen to flip both ways: written with the other value, then read back as it, to 1 and to 0 (DR11) | at least 256 | 256 | cells | tt temp=-40 | 256 | 256 | met on the schematic |
+| Largest RD excursion from its rail, in % of the swing, in reads that return the bit read before (DR10) | at most 10 | 1.0592 | % | sf temp=-40 | 0.39159 | 1.0592 | met on the schematic |
+| PRE_B at 90 % before the read RWL at 10 % | at least 0.1 | 0.28735 | ns | ff temp=-40 | 0.28735 | 1.1098 | met on the schematic |
+| RD latches closed (RLE below 10 %, the replica's clear enable RLEQB above 90 %) before PRE_B falls through 90 % | at least 0.1 | 0.23475 | ns | ff temp=-40 | 0.23475 | 0.6838 | met on the schematic |
+| RWL below 10 % before WWL opens past 10 % | at least 0.1 | 0.60633 | ns | ff temp=-40 | 0.60633 | 1.3857 | met on the schematic |
+| WWL below 10 % before the write drivers release their bitlines (WEND below 90 %), DR2 | at least 0.1 | 0.33546 | ns | ff temp=-40 | 0.33546 | 1.0257 | met on the schematic |
+| WWL below 10 % before a new write address, word or enable leaves the write flops | at least 0.1 | 1.697 | ns | ss temp=-40 | 1.697 | 3.3796 | met on the schematic |
+| RWL below 10 % and the RD latches closed (RLE, RLEQB) before the read latches pass a new RA or RE (second review, case 1) | at least 0.1 | 0.32478 | ns | ff temp=-40 | 0.32478 | 0.82204 | met on the schematic |
+| Cycles with a word line other than the addressed one open, or a word read back wrong (DR5) | at most 0 | 0 | cycles | tt | 0 | 0 | met on the schematic |
+| WWL below 10 % before the bitline driven low leaves 10 %, at the bitlines themselves (DR2) | at least 0.1 | 0.70182 | ns | tt | 0.70182 | 0.70182 | met on the schematic |
+| Held-high RBL above the sense trip over the whole evaluation window, both bounce timings (DR9) | at least 150 | 806.85 | mV | ff | 806.85 | 806.85 | met on the schematic |
+| Highest WWL or RWL before the first CLK rise in the decode bench, in % of the supply (DR12) | at most 10 | 0.0082457 | % | tt | 0.0082457 | 0.0082457 | met on the schematic |
+| Highest WWL or RWL before the first CLK rise in the rbl_hold bench, in % of the supply (DR12) | at most 10 | 0.0011774 | % | ff | 0.0011774 | 0.0011774 | met on the schematic |
+| Highest WWL or RWL before the first CLK rise in the standby bench, in % of the supply (DR12) | at most 10 | 0.0024264 | % | ff | 0.0024264 | 0.0024264 | met on the schematic |
+| Highest WWL or RWL before the first CLK rise in the power bench, in % of the supply (DR12) | at most 10 | 0.0093098 | % | tt | 0.0093098 | 0.0093098 | met on the schematic |
+| Highest WWL or RWL before the first CLK rise in the model bench's macro read, in % of the supply (DR12) | at most 10 | 0.0012705 | % | fs | 7.9015e-05 | 0.0012705 | met on the schematic |
+| rf_logic (RTL and synthesised netlist, tt, ss, ff delays) against the interface's reference: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Checks made by the logic bench: at least the 27 that every cycle makes (8 outputs sampled in the high phase and 6 in the low one, the phases' edges and the write pulse), in each of 432 cycles and 4 runs | at least 46656 | 53508 |  | tt | 53508 | 53508 | met |
+| Worst setup slack of the routed rf_logic at the kit's ss -40 C 1.60 V, extracted wires | at least 0 | 0.393 | ns | tt | 0.393 | 0.393 | met |
+| Worst hold slack of the routed rf_logic at the kit's ss -40 C 1.60 V, extracted wires | at least 0 | 0.111 | ns | tt | 0.111 | 0.111 | met |
+| Worst setup slack of the routed rf_logic at the kit's ff -40 C 1.95 V, extracted wires | at least 0 | 0.205 | ns | tt | 0.205 | 0.205 | met |
+| Worst hold slack of the routed rf_logic at the kit's ff -40 C 1.95 V, extracted wires | at least 0 | 0.277 | ns | tt | 0.277 | 0.277 | met |
+| Magic full DRC of the routed rf_logic GDS | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Magic extraction of the routed rf_logic GDS against its final netlist, Netgen | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Lines in which the SPICE written from the routed netlist differs from cells/rf_logic.spice, which the macro's benches simulate | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 ## The drawn core
 
@@ -149,9 +160,9 @@ scripts and generators, a rebuild of every generated view (xschem netlists, the 
 SPICE, the pattern's stimulus, the benches' start files) for comparison, the layout with the core's own
 sign-off (`signoff run signoff/rf_core.toml`: drc, lvs, pex and the core's read time at tt, ss and ff), and
 `signoff run signoff/theta_port.toml` on as many cores as memory allows (`JOBS=N` to choose), planted
-faults included: 11 `pattern` transients of 12 to 18 minutes each on one core, on the extracted core,
+faults included: 11 `pattern` transients of 12 to 16 minutes each on one core (the run in Results), on the extracted core,
 the shorter macro benches (`power`, `rbl_hold`, `standby`, `decode` and the two faulted reruns of `decode`,
-2 to 6 minutes each) and 600 mismatch runs of the cell; its time on 2 cores is in Results.
+2 to 6 minutes each), the `model` bench at five corners (about 2 minutes each), the logic's bench and flow (about a minute) and 600 mismatch runs of the cell; its time on 2 cores is in Results.
 
 **Tools the project needs:** ngspice 45, xschem, Yosys (with read_slang), Magic, Netgen and KLayout (for the
 sign-off's drc, lvs and extraction), Icarus Verilog (the logic's bench), OpenROAD with OpenROAD-flow-scripts

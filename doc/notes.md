@@ -619,6 +619,18 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   37 to 48 Newton iterations, no gmin stepping), the faulted `decode` reruns 329 and 332 s (37 iterations
   each). Over the project's 95 minutes by 16: `signoff/pending`, `run_time`.
 
+- **CI total, with the model and the logic's bench and flow in** (the datasheet's timing benches are not run by
+  it): 6,278 s (105 minutes)
+  for `bash .ci/run` on a clean clone of commit 4508eb7 with an empty HOME, held to 2 cores (`taskset -c 0,1`),
+  nothing else running, 2026-12-26 19:28 to 21:13 UTC: exit 0, SIGNOFF PASS for `theta_port` (spec 38 of 38,
+  5,676 s; faults 294 s) and for `rf_core`; the pre-phase (pytest, the rebuilt views with the logic's flow, the
+  layout and the rf_core sign-off) 314 s. The 11 pattern runs took 723 to 958 s each (two at a time, one a core;
+  tt -40 C the slowest, tt with the 5 ns cycle the fastest), against 802 to 1,092 s in the CI of bbfb829 with the
+  same deck and the same figures: the same work on a machine with nothing else on it this time. The model bench
+  108 to 174 s a corner (644 s for five), decode 305 s, power 294 s, rbl_hold 142 s, standby 111 s, the logic's
+  bench 3 s and its flow 72 s. Within the 110 minutes the model issue set; over the project's 95 (`signoff/pending`,
+  `run_time`).
+
 ### Where the pattern's time goes (DR14)
 
 The aim (the design review, DR14): each `pattern` run 20 % shorter, with no corner, temperature or case lost and
