@@ -3,36 +3,21 @@ extraction (the netlist the sign-off simulates, $SIGNOFF_NETLIST) with the net a
 in full as if their other end were still (the same sum as the design notes' RBL 18.49 fF, RBLR 16.88 fF and
 RLEQB 35.96 fF). The devices' own junction and gate capacitance is not in it: model/blocks.py measures that."""
 
-import re
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+from pex_reduce import value as spice_number  # noqa: E402  (the project's parser of a SPICE capacitance)
 
 
 def core_caps(text):
     """{net (lower case): total capacitance in F} over the capacitors inside .subckt rf_core."""
-    caps, inside = {}, False
-    for line in text.splitlines():
-        low = line.strip().lower()
-        if low.startswith(".subckt"):
-            inside = low.split()[1] == "rf_core"
-        elif low.startswith(".ends"):
-            inside = False
-        elif inside and low.startswith("c"):
-            f = low.split()
-            if len(f) < 4:
-                continue
-            value = spice_number(f[3])
+    caps = {}
+    for f in _core_lines(text):
+        if f[0].startswith("c") and len(f) >= 4:
             for net in set(f[1:3]):
-                caps[net] = caps.get(net, 0.0) + value
+                caps[net] = caps.get(net, 0.0) + spice_number(f[3])
     return caps
-
-
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
-
-
-def spice_number(s):
-    m = re.match(r"([-+0-9.e]+?)(meg|[fpnuma])?[a-z]*$", s.lower())
-    if not m:
-        raise ValueError(f"not a number: {s}")
-    return float(m.group(1)) * (1e6 if m.group(2) == "meg" else SCALE.get(m.group(2), 1.0))
 
 
 def _core_lines(text):
