@@ -129,6 +129,13 @@ timing: extract
 	$(PYTHON) scripts/timing.py --corners $(TIMING_CORNERS) --jobs $(TIMING_JOBS) --out build/timing \
 	  $(foreach k,ra0_rise ra0_fall ra2_rise ra2_fall re_rise re_fall,--bracket $(k):ff=-1.28,0.64)
 
+# Newton's first guess for the pattern's operating point (scripts/gen_guess.py): the pattern's bench at its operating
+# point at tt 27 C on the pre-layout core, from the committed start files and logic (about 40 s, 3 GB).
+GUESS = rm -rf build/pattern_guess && \
+  signoff sim $(CONFIG) pattern_guess --corner tt --at temp=27 --schematic --out build/pattern_guess && \
+  $(PYTHON) scripts/gen_guess.py $$(ls build/pattern_guess/spec/pattern_guess/*/pattern_guess.raw) \
+  $(REBUILT)/benches/pattern_guess.inc
+
 # Generated views, written where they are committed.
 netlists:
 	$(MAKE) rebuilt REBUILT=.
@@ -141,6 +148,7 @@ rebuilt:
 	$(PYTHON) scripts/gen_stim.py $(REBUILT)/benches/pattern_stim.spice
 	$(PYTHON) scripts/gen_ic.py $(REBUILT)/benches
 	rtl/build.sh $(REBUILT)/cells
+	$(GUESS)
 
 install:
 	$(PYTHON) -m pip install -q -r requirements.txt

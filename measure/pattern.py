@@ -18,6 +18,8 @@ as `name = number` lines:
                                  (the design review, DR10: RD changes only when its bit does)
   step_*_ns                     the access path of the slowest read of a 1 (DR1): CLK 50 % to REN 50 %, REN
                                  50 % to RWL 90 %, RWL 90 % to SO 50 %, SO 50 % to RD 50 %
+  wl_start_pct, wwl_start_pct,  the highest WWL and RWL before the first CLK rise, in % of the supply
+  rwl_start_pct                 (measure/wl_start.py; the design review, DR12)
   gap_*_ns                      each window's smallest gap (DR2, DR6, and the read latches' opening); the RD
                                  latches are closed once RLE is below 10 % and the replica's clear enable
                                  RLEQB above 90 % (DR10)
@@ -33,6 +35,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import pattern_def as pd  # noqa: E402
 import post  # noqa: E402
 from waves import first, last, at, rail_level  # noqa: E402
+import wl_start  # noqa: E402
 
 
 Missing = post.Missing
@@ -231,11 +234,12 @@ def analyse(w):
         if not values:
             raise Missing(f"no instance of the window {name} was measured")
         figures[f"gap_{name}_ns"] = min(values) * 1e9
+    figures.update(wl_start.from_waves(w, "pattern.raw"))
     return figures
 
 
 def main(argv):
-    return post.main(argv, "pattern.raw", analyse, (Missing,))
+    return post.main(argv, "pattern.raw", analyse, (Missing, wl_start.StartError))
 
 
 if __name__ == "__main__":

@@ -25,9 +25,10 @@ from waves import crossings  # noqa: E402
 
 ROWS = 16
 MIN_HIGH = 1e-9     # s: a CLK rise counts once CLK then stays above mid-rail this long (the high phase is 5 ns)
-# The macro's rails as each bench names them (VSS, VDD): the bounced rails of decode and rbl_hold, the macro's own
-# supply of standby and power (its ground is node 0).
-RAILS = {"decode.raw": ("v(vss_b)", "v(vdd_b)"), "rbl_hold.raw": ("v(vss_b)", "v(vdd_b)"),
+# The macro's rails as each bench names them (VSS, VDD): the bounced rails of pattern, decode and rbl_hold, the
+# macro's own supply of standby and power (its ground is node 0).
+RAILS = {"pattern.raw": ("v(vss_b)", "v(vdd_b)"), "decode.raw": ("v(vss_b)", "v(vdd_b)"),
+         "rbl_hold.raw": ("v(vss_b)", "v(vdd_b)"),
          "standby.raw": (None, "v(vdd_m)"), "power.raw": (None, "v(vdd_m)")}
 
 

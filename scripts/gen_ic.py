@@ -1,9 +1,10 @@
 """Writes the defined start of every macro bench: the `.ic` of each cell's Q and QB, one include a bench
 (the design review, DR11: a transient started from ngspice's operating point with nothing held began with every
-cell at Q = QB = 0.35 V). `pattern` starts from these states with `uic`; `decode`, `rbl_hold`, `standby` and
-`power` start from the operating point with these nodes held, so that the periphery starts powered and idle with
-no word line open (DR12: from uic a word line opened at power-up and flipped its row; the design notes, The macro
-benches' start).
+cell at Q = QB = 0.35 V). Every macro bench starts from the operating point with these nodes held, so that the
+periphery starts powered and idle with no word line open (DR12: from uic a word line opened at power-up and flipped
+its row; the design notes, The macro benches' start). The pattern's file also holds the idle macro's other states
+(STATE_LINES) and its deck takes Newton's first guess of the whole periphery from benches/pattern_guess.inc
+(scripts/gen_guess.py).
 
   pattern_ic.inc   each row holds the inverse of the first word the pattern writes into it
                    (measure/pattern.py, start_words), so that every write of the pattern flips every cell
@@ -40,6 +41,22 @@ PER_LINE = 4                        # cells a line
 # holds what it starts with.
 LOGIC_START = (".ic v(xdut.xlogic.xdfxtp_1_we_q.a_891_413#)=0 v(xdut.xlogic.xdfxtp_1_we_q.a_1059_315#)={vdd}"
                " v(xdut.xlogic.we_q)=0")
+# The pattern's start holds every state the idle macro keeps with CLK low, as it holds the write-enable flop: the
+# slave latches of the 20 other write flops (WAQ0-3, WDQ0-15; Q low) and the read columns' RD latches (LB high, so
+# RD low; rf_rcol: with SO low and RLEQB high, LB is held through FP and FN). Left free, the operating point picks
+# these states itself, and at 27 C it picked other ones at tt, ff and sf (the design notes, The pattern's start), so
+# that no single guess could serve every corner. The read latches (dlxtp) are open with CLK low (LG high) and follow
+# RA and RE: they are not held. Each RD latch's FN (between MFN2, on, and MFN1, off) is held too, at 0.7 of the
+# supply: its level is set by two subthreshold leakages alone (0.63 to 0.76 of the supply at 27 and -40 C), and at
+# ff -40 C, where Newton fell back on the transient operating point, that point left it at 2.8 V, above both rails.
+FN_START = 0.7
+WRITE_FLOPS = [f"waq{i}" for i in range(4)] + [f"wdq{i}" for i in range(16)]
+STATE_LINES = ([f".ic v(xdut.xlogic.xdfxtp_1_{f}.a_891_413#)=0 v(xdut.xlogic.xdfxtp_1_{f}.a_1059_315#)={{vdd}}"
+                f" v(xdut.{f})=0" for f in WRITE_FLOPS]
+               + [".ic " + " ".join(f"v(xdut.xcore.xrc{j}_lb)={{vdd}}" for j in range(k, k + PER_LINE))
+                  for k in range(0, 16, PER_LINE)]
+               + [".ic " + " ".join(f"v(xdut.xcore.xrc{j}_fn)={{{FN_START}*vdd}}" for j in range(k, k + PER_LINE))
+                  for k in range(0, 16, PER_LINE)])
 # The benches that start from the operating point (not uic) also give Newton a first guess of the logic's phase nets
 # at their idle levels (.nodeset: held for ngspice's first iterations only, then released, so the operating point
 # is the circuit's own). With CLK low (rtl/rf_logic.sv): the clock buffers and CLK_D's delay chain low; LG (the
@@ -86,7 +103,7 @@ BENCHES = {
                     timing_read_words()),
 }
 
-UIC = {"pattern"}   # the benches that start with uic; the others start from the operating point
+UIC = set()   # the benches that start with uic: none (DR12); every one starts from the operating point
 
 
 def ic_lines(words):
@@ -122,6 +139,10 @@ def text(bench):
             "* Rows (row 0 first): " + " ".join(f"{w:04X}" for w in words)]
     lines = head + ic_lines(words) + ["* The logic's registered write enable starts cleared: no write before edge 0.",
                                       LOGIC_START]
+    if bench == "pattern":
+        lines += ["* The idle macro's other states: the write flops' slave latches (Q low) and the RD latches (RD low, FN",
+                  f"* at {FN_START} of the supply)."]
+        lines += STATE_LINES
     if bench not in UIC:
         lines += ["* Newton's first guess of the logic's phase nets, idle with CLK low (released before the operating",
                   "* point is final; scripts/gen_ic.py says why)."] + nodeset_lines()

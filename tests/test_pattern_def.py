@@ -177,11 +177,14 @@ def test_timing_helpers():
 def test_bench_runs_to_the_pattern_end():
     # benches/pattern.sp stops its transient at `.tran STEP {t_stop} [TSTART TMAX]`; t_stop is defined once, in the
     # stimulus file that the bench includes (benches/pattern_stim.spice), in cycles: `.param t_stop={N*tck}`
+    # (through the bench circuit that it shares with benches/pattern_guess.sp, benches/pattern_bench.inc)
     deck = (ROOT / "benches" / "pattern.sp").read_text()
+    assert re.search(r"^\.include\s+pattern_bench\.inc\s*$", deck, re.M | re.I)
+    deck += (ROOT / "benches" / "pattern_bench.inc").read_text()
     found = re.search(r"^\.tran\s+\S+\s+\{t_stop\}(\s+0\s+\S+)?(\s+uic)?\s*$", deck, re.M | re.I)
     assert found, "no .tran line of the form `.tran STEP {t_stop} [0 TMAX]` in benches/pattern.sp"
     assert re.search(r"^\.include\s+pattern_stim\.spice\s*$", deck, re.M | re.I), \
-        "benches/pattern.sp does not include pattern_stim.spice"
+        "benches/pattern.sp and pattern_bench.inc do not include pattern_stim.spice"
     stim = (ROOT / "benches" / "pattern_stim.spice").read_text()
     defined = [m for text in (deck, stim) for m in re.finditer(r"^\.param\s+t_stop\s*=\s*(.*)$", text, re.M | re.I)]
     assert len(defined) == 1, f"t_stop is defined {len(defined)} times in the bench and its stimulus"

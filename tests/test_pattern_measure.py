@@ -42,6 +42,9 @@ EXPECT = {
     "gap_wwl_release_ns": 0.11,   # cycle 44: WEND 90 % at f + 2.71, WWL 10 % at f + 2.60
     "gap_wwl_waddr_ns": 2.50,     # cycle 10: cycle 11's WA/WD at its e + 0.10 = f + 5.10, WWL 10 % at f + 2.60
     "gap_rlatch_ns": 0.17,        # cycle 27: RAQ 50 % at f + 0.62, after CLK_B 0.20, RLE 0.35, RWL 0.45 (10 %)
+    "wl_start_pct": 0.0,          # every WWL and RWL at 0 V up to edge 0 (measure/wl_start.py)
+    "wwl_start_pct": 0.0,
+    "rwl_start_pct": 0.0,
 }
 # The same without the overrides and the slow bit: every instance of a window alike.
 EXPECT_PLAIN = dict(EXPECT, access_ns=1.80, access_one_ns=1.80, step_rwl_so_ns=0.59, step_so_rd_ns=0.50,

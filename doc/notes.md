@@ -371,7 +371,7 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   supply (`measure/wl_start.py`, one function for all four; tests/cases/wl_start). Rows start_decode,
   start_rbl_hold, start_standby and start_power hold it to 10 % at most, at the corners each bench
   already runs. Each run logs its operating point's Newton iterations and time (`rusage` after `run`).
-- **The pattern keeps uic (open).** The pattern checks each row's start at edge 0, so a row flipped at
+- **The pattern kept uic (fixed: The pattern's start, below).** The pattern checks each row's start at edge 0, so a row flipped at
   power-up cannot pass it, but DR12 asks that no macro bench start with a step of the full supply, and from
   uic its word lines do rise before edge 0 (WWL15 to 0.31 V at tt with the 5 ns cycle, 17 % of the supply:
   The defined start, above). Three attempts at the start the other four benches now have, each on a branch
@@ -384,7 +384,7 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   free (16:27 UTC): direct at fs 85 C (84 iterations, 56 s), gmin stepping at ff, sf and tt -40 C. The
   other four benches run at tt 27 C and ff 85 C only; Newton's trouble is at -40 C, which only the pattern
   visits. Not taken: 11 runs with minutes of gmin stepping each would add to a CI already over its time
-  (DR14). `signoff/pending`, `pattern_start`. The ss run of attempt (1), whose operating point had converged,
+  (DR14). A fourth attempt found the cause (The error model, below), and a fifth the fix (The pattern's start). The ss run of attempt (1), whose operating point had converged,
   and a `make sim` run beside it were stopped by the kernel for lack of memory (too many ngspice runs at once
   on 24 GB, 16:28 UTC); no figure of theirs is kept.
 - **The planted fault DR2's operating point needed gmin stepping (DR14).** `signoff sim
@@ -436,6 +436,55 @@ the run that made them (command, corner, date). Where the plan was changed, the 
   13:50 UTC) gives 0.93657 mW over 14.7 to 174.7 ns, between its halves (0.93466 and 0.93848). The bench's
   figure is thus 0.1 % above the integral; both meet the 1.0 mW row. Not changed yet: the
   bench's figure is the higher of the two, so the row is judged on the safe side.
+
+### The pattern's start (DR12)
+
+All runs of this section: the `pattern` deck as `signoff sim signoff/theta_port.toml pattern --corner tt --at
+temp=27` writes it, cut to the operating point and one 1 ps step (`.tran 1p 2p`), the corner's model header and
+supply put in by hand, ngspice 45 by hand with the run folder's `.spiceinit`, up to six at once on the 8-core
+machine (2026-12-26, 22:12 to 22:50 UTC); times are wall times of the whole deck (about 16 s of it expansion and
+parsing), iterations are the operating point's (ngspice's total less the transient's).
+
+- **The idle macro's states were left to Newton.** From uic the pattern's flops and latches took whatever state
+  the power-up left them in. From an operating point they take whatever state Newton lands in: with CLK low the
+  20 write flops' slave latches (WAQ, WDQ) and the 16 RD latches hold, and nothing in the deck says what. At
+  27 C the operating points of the tt, ff and sf models (each at 1.8 V) came out in different states: WDQ and
+  WAQ, so the write drivers' data and the predecoders, and the RD latches differed, 414 to 433 nodes by more
+  than 5 % of the supply. So no one guess could serve every corner. Fix: the pattern's start file holds these
+  states as it holds the write-enable flop (scripts/gen_ic.py, STATE_LINES: each write flop's Q low, each RD
+  latch's LB high so RD low). The read address latches are open with CLK low and follow their pins.
+- **A guess of the whole periphery, scaled to the supply.** With the states held, the 27 C operating points of
+  the three models agree within 0.14 of the supply on every node (the nodes that differ are leakage-set
+  internal nodes of stacks). `benches/pattern_guess.inc` is Newton's first guess of every macro node that the
+  start file does not hold, as its fraction of the supply at tt 1.8 V 27 C (`{f*vdd}`), written by
+  scripts/gen_guess.py from a run of `benches/pattern_guess.sp` (the pattern's bench circuit, now
+  `benches/pattern_bench.inc`, at its operating point) that `make rebuilt` makes through `signoff sim` (about
+  40 s) and CI compares. With it the operating point converges directly at tt, ss, sf and fs at -40 C (30 or 31
+  iterations, 36 to 41 s) and at ff, fs and sf at 85 C (15 to 17 iterations, 28 to 47 s).
+- **ff -40 C (1.98 V) does not converge directly.** With the tt 27 C guess, Newton's direct solve failed and
+  dynamic gmin stepping, ngspice's next step, had not ended after 7.8 minutes (stopped); with the converged tt
+  -40 C operating point as the guess, none had ended after 6.8 minutes, and with FN held (below) and `itl1=400`,
+  none after 7.6 minutes (each stopped). ngspice's transient operating point (optran: the circuit integrated with its sources
+  at their values until it settles, then solved, the held nodes held throughout), reached directly with
+  `gminsteps=0 srcsteps=0`, converged in 2 min 40 s, but left each RD latch's FN at 2.8 V, above both rails:
+  FN lies between MFN2 (on, from LB) and MFN1 (off), and at -40 C both currents are far below the bench's
+  current tolerance (`abstol=1e-9`), so the solver may leave it anywhere. Every other node was within 0.01 V of
+  the guess. Fix: FN is held as well, at 0.7 of the supply (its level at the other corners: 0.63 to 0.76), and
+  the pattern goes from a failed direct solve straight to optran: 3 min 11 s at ff -40 C (464 iterations),
+  against 36 s where Newton converges directly. Which nodes stall the direct solve at ff -40 C was not found:
+  a run with optran cut to 2 ps after the direct solve also converged, so the direct solve's start is what
+  fails, not the point.
+- **What the pattern prints.** `measure/pattern.py` now also prints wl_start_pct (measure/wl_start.py); rows
+  start_pattern (both temperatures, every corner) and start_pattern_200mhz (the 5 ns run) hold it to 10 %.
+- **Whole runs with the new start** (`signoff sim signoff/theta_port.toml pattern --corner C --at temp=-40 --at
+  tck_ns=10`, ss, ff and tt at once, one a core, 2026-12-26 22:51 to 23:12 UTC), against the same runs in the CI
+  of 4508eb7 (from uic): 0 bits wrong, 256 cells read and flipped both ways, as before. ss: access 3.5738 ->
+  3.5722 ns, every window within 5.6 ps, the slowest 1's steps within 13.3 ps (step_ren_rwl; at ss -40 C the
+  time-step control's own scatter moves such figures by tens of ps from cycle to cycle: Where the pattern's time
+  goes, below); ff: every figure within 0.8 ps; tt: within 1.5 ps. wl_start_pct 0.00005 % (ss), 0.0020 % (ff),
+  0.00001 % (tt): no word line moves before edge 0, where from uic WWL15 had reached 17 %. Operating point: 30
+  Newton iterations at ss and tt; at ff, 464 through optran. ngspice's analysis time 1,008 s (ss), 1,203 s (ff)
+  and 1,053 s (tt), three runs at once.
 
 ### `make sim` showed a core that is not signed off (DR13)
 

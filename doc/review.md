@@ -16,8 +16,8 @@ said so. Figures name their run; "the sign-off run" is the CI run of commit 4508
 | DR8 Thin 4-sigma budgets | the sign-off run's goals `hold_snm_4sigma_mv` and `write_trip_4sigma_mv` (lowest mean less 4 times the largest sigma, 30 samples at each of the 10 corner-temperatures, fs 85 C and sf -40 C among them, 1.62 V); `make mc BLOCK=cell SEEDS=30` shows the sign-off's mean and sigma rows at each condition and works mean less 4 sigma from them (it judges nothing itself) | the sign-off run: hold_snm_4sigma_mv 485.92 mV (lowest mean at sf -40 C), write_trip_4sigma_mv 384.91 mV (lowest mean at fs -40 C); fs 85 C hold 654.8 mV mean, 10.7 mV sigma; sf -40 C write 700.9 mV mean, 30.1 mV sigma; no `cell_write` sample flipped with both bitlines high | met, by the sign-off's goals (the plan's 300 mV target too); the worst corners were not the ones the review named |
 | DR9 Held-high margin measured after the bounce has gone | `rbl_hold` at ff 1.98 V 85 C: both bounce timings (a: return over 1 ns after CLK fall; b: return edge ending at CLK fall), `margin_mv` the worse at the end of evaluation (row `rbl_margin`), `margin_min_mv` the lowest over the whole evaluation window (project row `rbl_margin_min`) | the sign-off run: margin_mv 807.3 mV, margin_min_mv 806.85 mV (limit 150, target 300) | met |
 | DR10 RD dips on every read of a 1 after a 1; power misses with an all-ones row | `pattern` at every corner, -40 and 85 C: `rd_dip_pct`, the largest RD excursion in % of the swing over reads that return the bit read before (project row `rd_dip`, at most 10 %); `power` at tt on the worst data (row 15 = 0xFFFF read every cycle, every write flipping its row); the replica's margin decks `tests/cases/blocks/rrep_margin_{ss,sf,tt,ff}.sp` on the drawn core's loads (RBL 18.49 fF, RBLR 16.88 fF, RLEQB 35.96 fF), nominal and 30 mismatch seeds at ss and sf -40 C (`tests/cases/blocks/rrep_margin_mc.py`) | the sign-off run: largest rd_dip_pct 1.06 % (sf temp=-40); power 0.938 mW at tt (limit 1.0); the replica decks (2026-12-26 13:17 to 13:26 UTC): SO to RLEQB 152 +/- 70 ps at ss -40 C (least 20 ps) and 142 +/- 40 ps at sf -40 C (least 70 ps) over 30 seeds, largest dip 0.085 %; RD fails only once RLEQB leads SO by about 0.5 ns (doc/notes.md, Margin) | met on the extracted core |
-| DR11 The pattern starts from a failed operating point | every macro bench starts from `.ic` on every cell, from `scripts/gen_ic.py` (rebuilt and compared): `pattern` with `uic`, the others from the operating point with those nodes held (DR12); the logic's write-enable flop starts cleared; `pattern` saves every cell's Q and prints `cells_flipped_both` (project row `pattern_cells_flipped`, 256, at every corner, -40 and 85 C); tests/test_pattern_flips.py on hand-worked sequences | the sign-off run: cells_flipped_both 256 in every run | met |
-| DR12 The macro benches power up with a step of the full supply | every macro bench (`decode`, `rbl_hold`, `standby`, `power`, the `model` bench's macro read, whose Newton guess of the periphery is the same deck's operating point at 27 C from a first run, since at -40 C the idle logic's guess alone fell back on gmin stepping; `pattern` keeps uic and checks each row's start at edge 0, DR11) starts from ngspice's operating point with the cells and the write-enable flop held by `.ic` and a first guess of the idle logic (`.nodeset`, scripts/gen_ic.py); each prints `wl_start_pct`, the highest WWL or RWL before the first CLK rise in % of the supply (`measure/wl_start.py`, tests/test_wl_start.py on hand-worked cases), held to 10 % by the project rows `start_decode`, `start_rbl_hold`, `start_standby`, `start_power`, `start_model` at the corners where each bench runs | the sign-off run: wl_start_pct 0.0082 % (decode, tt), 0.0012 % (rbl_hold, ff), 0.0024 % (standby, ff), 0.0093 % (power, tt); each operating point direct, 37 to 48 Newton iterations; standby 0.1144 uA against 0.1565 from uic (the uic start left charge on the NOR stacks: doc/notes.md); the model bench's read: 0.0013 % at most (fs), every corner's operating point direct in 9 to 29 iterations; the pattern: three attempts at the same start left Newton on gmin stepping at -40 C (doc/notes.md, The macro benches' start), and a fourth found the cause: at -40 C only a guess of the whole periphery (its 27 C operating point) converges directly, which a plain deck cannot take from a first run of its own (doc/notes.md, The error model) | met for decode, rbl_hold, standby, power and the model bench; open for the pattern, which keeps uic (`signoff/pending`, `pattern_start`) |
+| DR11 The pattern starts from a failed operating point | every macro bench starts from `.ic` on every cell, from `scripts/gen_ic.py` (rebuilt and compared), from the operating point with those nodes held (DR12); the logic's write-enable flop starts cleared; `pattern` saves every cell's Q and prints `cells_flipped_both` (project row `pattern_cells_flipped`, 256, at every corner, -40 and 85 C); tests/test_pattern_flips.py on hand-worked sequences | the sign-off run: cells_flipped_both 256 in every run | met |
+| DR12 The macro benches power up with a step of the full supply | every macro bench (`pattern`, `decode`, `rbl_hold`, `standby`, `power`, the `model` bench's macro read) starts from ngspice's operating point with the cells and the write-enable flop held by `.ic` (scripts/gen_ic.py, rebuilt and compared) and a first guess of the idle logic (`.nodeset`); the pattern also holds the idle macro's other states (the write flops, the RD latches) and takes a guess of the whole periphery, scaled to the supply, from its own operating point at tt 27 C (benches/pattern_guess.inc, scripts/gen_guess.py, rebuilt and compared); the model bench takes its guess from a first run of its own deck at 27 C; each prints `wl_start_pct`, the highest WWL or RWL before the first CLK rise in % of the supply (`measure/wl_start.py`, tests/test_wl_start.py on hand-worked cases), held to 10 % by the project rows `start_pattern`, `start_pattern_200mhz`, `start_decode`, `start_rbl_hold`, `start_standby`, `start_power`, `start_model` at the corners where each bench runs | the sign-off run: FIGURES_PATTERN; wl_start_pct 0.0082 % (decode, tt), 0.0012 % (rbl_hold, ff), 0.0024 % (standby, ff), 0.0093 % (power, tt); each operating point direct, 37 to 48 Newton iterations; standby 0.1144 uA against 0.1565 from uic (the uic start left charge on the NOR stacks: doc/notes.md); the model bench's read: 0.0013 % at most (fs), every corner's operating point direct in 9 to 29 iterations; the pattern's operating point direct at every condition but ff -40 C, where ngspice's transient operating point takes about 2.5 minutes more (doc/notes.md, The pattern's start) | met |
 | DR13 `make sim` prints figures of a netlist that is not signed off | `make sim` runs the sign-off's `pattern` on the extracted core (`make extract` first); `make sim SCHEMATIC=1` runs the pre-layout view and says so before and after its figures; `make sim CORNER=ss VDD=1.62 TEMP=-40` against the sign-off run's `read_access` at ss -40 C | `make sim CORNER=ss VDD=1.62 TEMP=-40` (tree of bbfb829, 2026-12-26 16:30 UTC): access_ns 3.5738 ns, the sign-off run's `read_access` at ss -40 C 3.5738 ns; `make sim SCHEMATIC=1` at the same corner (commit 0d9fe2e, 13:41 UTC): 2.8077 ns, its output saying that rf_core runs without its wires | met |
 | DR14 CI fails on a slower host | every bench's `minutes` three times its slowest measured run, named beside it in the configurations; the planted fault DR2's operating point: 117 Newton iterations against the clean 61, past ngspice's direct limit of 100, so dynamic gmin stepping; cured by the idle logic's `.nodeset` (37 iterations clean and faulted; doc/notes.md, The macro benches' start); CI held to 2 cores on a clean clone, once at the end; the pattern's run time taken apart and four levers tried (doc/notes.md, Where the pattern's time goes) | the sign-off run: both planted faults caught (DR2 decode_release -0.311 ns, DR5 decode_errors 2 cycles), faults 294 s for both reruns, two at a time, against the clean decode run's 305 s; time-outs: pattern 70, decode 30, power 16, model 10, rbl_hold 9, standby 7, core_read 9, logic_flow 3, cell benches and logic 1 minute; CI 6,278 s (105 minutes) on 2 cores; levers tried on the pattern: 2 to 7 % on a slice, none taken | time-outs and the faulted operating point met; CI over 95 minutes on 2 cores: open (`signoff/pending`, `run_time`, with where the time goes and the attempts) |
 
