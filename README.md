@@ -44,26 +44,29 @@ drivers) is not drawn and runs from its schematics, while rf_core runs from its 
 and `cell_write` judge the cell's schematic, as the specification asks. The logic's rows (its own bench and
 its OpenROAD flow) say "met": they simulate no corner of the macro.
 
-Run: `bash .ci/run` (which runs `make test`: pytest, the rebuilt views, the layout and its extraction,
-`signoff run -j 2 signoff/rf_core.toml` and `signoff run -j 2 signoff/theta_port.toml` with its two planted
-faults) on a clean clone of commit 4508eb7 with an empty HOME, held to 2 cores (`taskset -c 0,1`), nothing
-else running on the machine, 2026-12-26 19:28 to 21:13 UTC: exit 0 in 6,278 s, 105 minutes in all (pytest,
-the build with the logic's flow, and the rf_core sign-off 5.2 minutes, spec 94.6, faults 4.9). The verdict:
-**SIGNOFF PASS** for `theta_port` (spec 38 of 38 rows, the goals, both planted faults caught: DR2
-decode_release -0.311 ns, DR5 decode_errors 2 cycles) and SIGNOFF PASS for `signoff/rf_core.toml` (drc, lvs,
-pex; `core_rwl_rd` 0.654 ns at ss). Only that last line signs off. Two of the project's own items stay open in
-`signoff/pending`, neither a row of the specification: `run_time` (CI on 2 cores takes 105 minutes against the
-95 the project allows itself, so that a host a fifth slower still fits CI's 120) and `pattern_start` (the
-pattern bench still starts with uic, DR12), each with its attempts. Every figure that the previous sign-off run
-(commit bbfb829, 2026-12-26 14:26 to 16:17 UTC) also made came out the same. Temperatures are the corner's own
-unless the row names -40 and 85 C. The datasheet ([doc/datasheet.md](doc/datasheet.md)) adds the pin timing
-and the main curves; the error model's terms are shown by `make model`.
+Run: `bash .ci/run` (which runs `make test`: pytest, the rebuilt views with the pattern's operating-point guess,
+the layout and its extraction, `signoff run -j 2 signoff/rf_core.toml` and `signoff run -j 2
+signoff/theta_port.toml` with its two planted faults) on a clean clone of commit b3775f3 with an empty HOME, held to
+2 cores (`taskset -c 0,1`), nothing else running on the machine, 2026-12-26 23:12 to 2026-12-27 01:25 UTC: exit 0
+in 7,905 s, 132 minutes in all (pytest, the build with the logic's flow and the guess, and the rf_core sign-off
+about 6.8 minutes, spec 118.6, faults 6.4). The verdict: **SIGNOFF PASS** for `theta_port` (spec 40 of 40 rows,
+the goals, both planted faults caught) and SIGNOFF PASS for `signoff/rf_core.toml` (drc, lvs, pex, `core_read`).
+Only that last line signs off. One of the project's own items stays open in `signoff/pending`, not a row of the
+specification: `run_time`. CI on 2 cores took 132 minutes in this run against the 95 the project allows itself, and
+the 120 that CI allows: the same benches took 105 minutes in the run of 4508eb7 on this machine four hours earlier
+(each pattern run 904 to 1,302 s here, 723 to 958 s there, for no more time points: doc/notes.md, The pattern's start), so a host this slow does
+not fit CI's limit (doc/notes.md, Run times). Every macro bench, the pattern now too, starts from the operating
+point with the idle macro's states held (DR12). Against the previous sign-off run (commit 4508eb7, 2026-12-26 19:28
+to 21:13 UTC) the pattern's figures moved by 5.4 ps at most (gap_rlatch's greatest, 0.82204 to 0.81668 ns; read
+access 3.5738 to 3.5722 ns at ss -40 C); every other figure is the same. Temperatures are the corner's own unless
+the row names -40 and 85 C. The datasheet ([doc/datasheet.md](doc/datasheet.md)) adds the pin timing and the main
+curves; the error model's terms are shown by `make model`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Bits read back wrong over the whole pattern, with supply and ground bounce | at most 0 | 0 | bits | tt temp=-40 | 0 | 0 | met on the schematic |
 | Bits read back and compared: 16 address-unique words and their 16 inverses | at least 512 | 560 | bits | tt temp=-40 | 560 | 560 | met on the schematic |
-| Read access, from the clock edge that starts evaluation to valid RD, worst over the pattern | at most 4 | 3.5738 | ns | ss temp=-40 | 2.8508 | 3.5738 | met on the schematic |
+| Read access, from the clock edge that starts evaluation to valid RD, worst over the pattern | at most 4 | 3.5722 | ns | ss temp=-40 | 2.8512 | 3.5722 | met on the schematic |
 | Hold SNM of the 8T cell, mean of 30 mismatch samples, at 1.62 V | at least 200 | 536.96 | mV | sf temp=-40 vdd=1.62, mean of 30 samples | 536.96 | 681.06 | met on the schematic |
 | Hold SNM sigma of 30 samples; no mean exceeds vdd/2 = 810 mV, so a larger sigma already fails the 4-sigma goal | at most 152 | 12.76 | mV | sf temp=85 vdd=1.62, sigma of 30 samples | 10.684 | 12.76 | met on the schematic |
 | Write trip of the 8T cell, mean of 30 mismatch samples, at 1.62 V | at least 200 | 511.44 | mV | fs temp=-40 vdd=1.62, mean of 30 samples | 511.44 | 722.02 | met on the schematic |
@@ -77,16 +80,18 @@ and the main curves; the error model's terms are shown by `make model`.
 | Bits read back wrong over the whole pattern at the typical corner, with bounce | at most 0 | 0 | bits | tt temp=-40 | 0 | 0 | met on the schematic |
 | Cells read back both as 0 and as 1 by the pattern (second review, case 2) | at least 256 | 256 | cells | tt temp=-40 | 256 | 256 | met on the schematic |
 | Cells seen to flip both ways: written with the other value, then read back as it, to 1 and to 0 (DR11) | at least 256 | 256 | cells | tt temp=-40 | 256 | 256 | met on the schematic |
-| Largest RD excursion from its rail, in % of the swing, in reads that return the bit read before (DR10) | at most 10 | 1.0592 | % | sf temp=-40 | 0.39159 | 1.0592 | met on the schematic |
-| PRE_B at 90 % before the read RWL at 10 % | at least 0.1 | 0.28735 | ns | ff temp=-40 | 0.28735 | 1.1098 | met on the schematic |
-| RD latches closed (RLE below 10 %, the replica's clear enable RLEQB above 90 %) before PRE_B falls through 90 % | at least 0.1 | 0.23475 | ns | ff temp=-40 | 0.23475 | 0.6838 | met on the schematic |
-| RWL below 10 % before WWL opens past 10 % | at least 0.1 | 0.60633 | ns | ff temp=-40 | 0.60633 | 1.3857 | met on the schematic |
-| WWL below 10 % before the write drivers release their bitlines (WEND below 90 %), DR2 | at least 0.1 | 0.33546 | ns | ff temp=-40 | 0.33546 | 1.0257 | met on the schematic |
-| WWL below 10 % before a new write address, word or enable leaves the write flops | at least 0.1 | 1.697 | ns | ss temp=-40 | 1.697 | 3.3796 | met on the schematic |
-| RWL below 10 % and the RD latches closed (RLE, RLEQB) before the read latches pass a new RA or RE (second review, case 1) | at least 0.1 | 0.32478 | ns | ff temp=-40 | 0.32478 | 0.82204 | met on the schematic |
+| Largest RD excursion from its rail, in % of the swing, in reads that return the bit read before (DR10) | at most 10 | 1.0591 | % | sf temp=-40 | 0.39166 | 1.0591 | met on the schematic |
+| PRE_B at 90 % before the read RWL at 10 % | at least 0.1 | 0.2873 | ns | ff temp=-40 | 0.2873 | 1.1088 | met on the schematic |
+| RD latches closed (RLE below 10 %, the replica's clear enable RLEQB above 90 %) before PRE_B falls through 90 % | at least 0.1 | 0.23429 | ns | ff temp=-40 | 0.23429 | 0.68208 | met on the schematic |
+| RWL below 10 % before WWL opens past 10 % | at least 0.1 | 0.60634 | ns | ff temp=-40 | 0.60634 | 1.3814 | met on the schematic |
+| WWL below 10 % before the write drivers release their bitlines (WEND below 90 %), DR2 | at least 0.1 | 0.33546 | ns | ff temp=-40 | 0.33546 | 1.0224 | met on the schematic |
+| WWL below 10 % before a new write address, word or enable leaves the write flops | at least 0.1 | 1.6983 | ns | ss temp=-40 | 1.6983 | 3.3796 | met on the schematic |
+| RWL below 10 % and the RD latches closed (RLE, RLEQB) before the read latches pass a new RA or RE (second review, case 1) | at least 0.1 | 0.32494 | ns | ff temp=-40 | 0.32494 | 0.81668 | met on the schematic |
 | Cycles with a word line other than the addressed one open, or a word read back wrong (DR5) | at most 0 | 0 | cycles | tt | 0 | 0 | met on the schematic |
 | WWL below 10 % before the bitline driven low leaves 10 %, at the bitlines themselves (DR2) | at least 0.1 | 0.70182 | ns | tt | 0.70182 | 0.70182 | met on the schematic |
 | Held-high RBL above the sense trip over the whole evaluation window, both bounce timings (DR9) | at least 150 | 806.85 | mV | ff | 806.85 | 806.85 | met on the schematic |
+| Highest WWL or RWL before the first CLK rise in the pattern bench, in % of the supply (DR12) | at most 10 | 0.0020117 | % | ff temp=-40 | 1.3084e-05 | 0.0020117 | met on the schematic |
+| The same in the pattern at 200 MHz (the specification's stretch row's run, 5 ns cycle) | at most 10 | 0.00014349 | % | tt tck_ns=5 | 0.00014349 | 0.00014349 | met on the schematic |
 | Highest WWL or RWL before the first CLK rise in the decode bench, in % of the supply (DR12) | at most 10 | 0.0082457 | % | tt | 0.0082457 | 0.0082457 | met on the schematic |
 | Highest WWL or RWL before the first CLK rise in the rbl_hold bench, in % of the supply (DR12) | at most 10 | 0.0011774 | % | ff | 0.0011774 | 0.0011774 | met on the schematic |
 | Highest WWL or RWL before the first CLK rise in the standby bench, in % of the supply (DR12) | at most 10 | 0.0024264 | % | ff | 0.0024264 | 0.0024264 | met on the schematic |

@@ -12,7 +12,7 @@ Blocks).
 Every figure below names the run that made it. "The sign-off run" is the one of the README's Results: CI of
 commit bbfb829 (`bash .ci/run` on a clean clone with an empty HOME, held to 2 cores, nothing else running,
 2026-12-26 14:26 to 16:17 UTC), whose verdict was SIGNOFF OPEN, exit 0 (not signed off): every row met but
-`model_access` (the error model was not built then; its figures are under Model against transistors), both planted faults caught. The CI run of commit 4508eb7 (the same command, 2026-12-26 19:28 to 21:13 UTC), with the error model and the logic's bench and flow in, gave every one of those figures again unchanged, and SIGNOFF PASS: its model_access 1.43 to 3.98 %, the figures under Model against transistors. Every bench that instantiates
+`model_access` (the error model was not built then; its figures are under Model against transistors), both planted faults caught. The CI run of commit 4508eb7 (the same command, 2026-12-26 19:28 to 21:13 UTC), with the error model and the logic's bench and flow in, gave every one of those figures again unchanged, and SIGNOFF PASS: its model_access 1.43 to 3.98 %, the figures under Model against transistors. The CI run of commit b3775f3 (the same command, 2026-12-26 23:12 to 2026-12-27 01:25 UTC, SIGNOFF PASS), in which the pattern starts from the operating point (DR12), moved the pattern's figures by 5.4 ps at most (read access at ss -40 C 3.572 ns, a 1 2.979 ns) and left every other figure unchanged; the tables below keep the figures of bbfb829. Every bench that instantiates
 the macro simulates the drawn core's extraction (Magic, capacitance only, couplings under 0.1 fF moved to
 ground) and the undrawn periphery (logic, decoders, write drivers) from its schematics with estimated wire
 loads; every such bench applies the specification's bounce (VDD down and VSS up by 150 mV over 1 ns from

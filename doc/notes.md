@@ -680,6 +680,24 @@ parsing), iterations are the operating point's (ngspice's total less the transie
   bench 3 s and its flow 72 s. Within the 110 minutes the model issue set; over the project's 95 (`signoff/pending`,
   `run_time`).
 
+- **CI total, the pattern from its operating point**: 7,905 s (132 minutes) for `bash .ci/run` on a clean clone of
+  commit b3775f3 with an empty HOME, held to 2 cores (`taskset -c 0,1`), nothing else running, 2026-12-26 23:12 to
+  2026-12-27 01:25 UTC: exit 0, SIGNOFF PASS for `theta_port` (spec 40 of 40, 7,116 s; faults 383 s) and for
+  `rf_core` (spec 298 s); the pre-phase with the new pattern_guess run about 406 s. The 11 pattern runs took 904 to
+  1,302 s each (two at a time, one a core; fs 85 C the fastest, ff -40 C, with its transient operating point, the
+  slowest), 11,549 s of core time, against 723 to 958 s in the CI of 4508eb7 four hours earlier, where the pattern
+  started from uic. The same work: the runs take no more time points from the operating point (ss and ff -40 C by
+  hand: 13,962 and 14,738 accepted against 14,064 and 14,843 from uic). What the start itself costs was measured on
+  a 60 ns slice (the tt 5 ns deck of this CI cut to 60 ns with `rusage all`, once as it is and once with the held
+  states and the guess taken out and `uic` put back; each on a core of its own, both at once, 2026-12-27 01:29 UTC):
+  196 s against 183 s, 13,543 iterations against 13,873, device load 139 against 125 s, the same fill-in; some of
+  it the operating point's iterations, which cost far more each than a transient's (about half a second each in the
+  op-only decks of The pattern's start, above, against about 10 ms), the rest not found. The slice deck of 2026-12-26 (Where the pattern's time goes, below) took 158 s alone
+  on core 0 at 01:26 UTC, within the 151 to 175 s it took then. So the machine does not run one deck slower than it
+  did, but CI's two runs at a time took a fifth to a third longer than four hours before: the host's load, which
+  no run here controls. Over the project's 95 minutes and, in this run, over CI's 120 (`signoff/pending`,
+  `run_time`).
+
 ### Where the pattern's time goes (DR14)
 
 The aim (the design review, DR14): each `pattern` run 20 % shorter, with no corner, temperature or case lost and
