@@ -26,7 +26,6 @@ import rawfile  # noqa: E402
 import gen_ic  # noqa: E402
 
 GUESS_VDD = 1.8     # V: the supply of the run at tt 27 C
-PER_LINE = 4
 DIGITS = 3
 
 
@@ -59,7 +58,8 @@ def guess_nodes(w):
 def guess_lines(w):
     nodes = guess_nodes(w)
     cells = [f"v({n})={{{f:.{DIGITS}f}*vdd}}" for n, f in nodes]
-    return [(".nodeset " if k == 0 else "+ ") + " ".join(cells[k:k + PER_LINE]) for k in range(0, len(cells), PER_LINE)]
+    n = gen_ic.PER_LINE
+    return [(".nodeset " if k == 0 else "+ ") + " ".join(cells[k:k + n]) for k in range(0, len(cells), n)]
 
 
 def main(raw, out):
